@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+PYTHON ?= python3
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build sim test pytest signoff pending clean
+all: build
+
+build: $(NETLISTS)
+
+# xschem crashes without a HOME holding .xschem, and shares undo files between jobs otherwise
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: unnamed net, a label is off its pin"; rm -f $@; exit 1; }
+
+sim: build
+	signoff sim signoff/lenif.toml function --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

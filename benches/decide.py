@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import signal
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lenif import measure
+from lenif.measure import MeasureError
+
+WINDOW = 500
+RESET_HOLD = 20e-6
+RAMP = 1e-6
+BITS = 16
+
+# one window of each kind, in this order, and the input during each as a share of I
+WINDOWS = ("lock", "ref", "up", "down")
+SHARE = {"lock": 1.0, "ref": 1.0, "up": 1.04, "down": 1.04 * 0.96}
+EXPECTED_RISE = {"up": 1, "down": 0}
+
+# a digital output read further than this share of vdd from its rail is garbled
+RAIL_MARGIN = 0.1
+
+TEMPLATE = Path(__file__).with_name("decide_half.sp")
+RECORD = "record.txt"
+SIGNALS = ["valid", "rise"] + [f"count{bit}" for bit in range(BITS)]
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|"
+    r"timestep too small|icarus shim failed|no such command|unable to open|undefined parameter|"
+    r"can't find|cannot find|could not find|not found",
+    re.I | re.M)
+SEED_OPTION = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
+
+
+@dataclass(frozen=True)
+class Half:
+    label: str
+    current: float
+    clock: float
+    edge: float
+
+
+HALVES = (
+    Half("10n", 10e-9, 100e3, 20e-9),
+    Half("1u", 1e-6, 10e6, 2e-9),
+)
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """clk rises through vdd/2 at k periods, k = 1, 2 and on."""
+    period: float
+    hold: int
+
+    @classmethod
+    def of(cls, half):
+        return cls(1 / half.clock, math.ceil(round(RESET_HOLD * half.clock, 6)))
+
+    def edge(self, number):
+        return number * self.period
+
+    @property
+    def release(self):
+        return (self.hold + 0.5) * self.period
+
+    def boundary(self, window):
+        """Packets after this time and up to the next boundary fall in the window."""
+        return self.edge(self.hold + window * WINDOW)
+
+    def decision(self, window):
+        """The clk edge that raises valid for the window."""
+        return self.edge(self.hold + 2 + (window + 1) * WINDOW)
+
+    @property
+    def stop(self):
+        return self.edge(self.hold + len(WINDOWS) * WINDOW + 4)
+
+
+@dataclass(frozen=True)
+class Decision:
+    time: float
+    count: int
+    rise: int
+
+
+@dataclass
+class Result:
+    counts: dict
+    rises: dict
+
+    @property
+    def correct(self):
+        return sum(self.rises[name] == bit for name, bit in EXPECTED_RISE.items())
+
+
+def current_points(half, schedule):
+    points = [(0.0, 0.0), (RAMP, half.current)]
+    for window in range(2, len(WINDOWS)):
+        start = schedule.boundary(window)
+        points.append((start, half.current * SHARE[WINDOWS[window - 1]]))
+        points.append((start + RAMP, half.current * SHARE[WINDOWS[window]]))
+    return points
+
+
+def reset_points(half, schedule, vdd):
+    fall = schedule.period / 4
+    release = schedule.release
+    return [
+        (0.0, vdd), (fall, vdd), (fall + half.edge, 0.0),
+        (release - half.edge / 2, 0.0), (release + half.edge / 2, vdd),
+    ]
+
+
+def pairs(points):
+    return ", ".join(f"{time:.12g}, {value:.12g}" for time, value in points)
+
+
+def deck(half, settings):
+    schedule = Schedule.of(half)
+    vdd = settings["vdd"]
+    period = schedule.period
+    window_pins = ["vdd" if WINDOW >> bit & 1 else "vss" for bit in reversed(range(BITS))]
+    seed = ""
+    if settings["seed"] and not SEED_OPTION.search(settings["header_text"]):
+        seed = f".option seed={settings['seed']}"
+    fields = {
+        "label": half.label,
+        "corner": settings["corner"],
+        "header": settings["header"],
+        "netlist": settings["netlist"],
+        "root": settings["root"],
+        "seed": seed,
+        "vdd": f"{vdd:g}",
+        "threshold": f"{vdd / 2:g}",
+        "current": pairs(current_points(half, schedule)),
+        "edge": f"{half.edge:g}",
+        "period": f"{period:g}",
+        "clock_delay": f"{period - half.edge / 2:.12g}",
+        "clock_high": f"{period / 2 - half.edge:.12g}",
+        "reset": " ".join(f"{time:.12g} {value:g}" for time, value in reset_points(half, schedule, vdd)),
+        "window_pins": " ".join(window_pins),
+        "window_bits": " ".join(f"window{bit}_d" for bit in reversed(range(BITS))),
+        "count_bits": " ".join(f"count{bit}_d" for bit in reversed(range(BITS))),
+        "count_nodes": " ".join(f"count{bit}" for bit in reversed(range(BITS))),
+        "vvp": settings["vvp"],
+        "step": f"{period / 20:g}",
+        "stop": f"{schedule.stop:.12g}",
+        "record": RECORD,
+    }
+    return Template(TEMPLATE.read_text()).substitute(fields)
+
+
+def spiceinit():
+    lines = []
+    inherited = os.environ.get("SPICE_USERINIT_DIR")
+    if inherited and Path(inherited, ".spiceinit").is_file():
+        lines = Path(inherited, ".spiceinit").read_text().splitlines()
+    else:
+        lines = ["set ngbehavior=hsa", "set ng_nomodcheck"]
+    lines = [line for line in lines if "num_threads" not in line]
+    return "\n".join(["set num_threads=1", *lines]) + "\n"
+
+
+def settings_from_environment(root):
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    header = (root / os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = (root / os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} does not exist")
+
+    vvp = root / "build/cosim/lenif_counter.vvp"
+    source = root / "rtl/lenif_counter.sv"
+    if not vvp.is_file() or vvp.stat().st_mtime < source.stat().st_mtime:
+        raise MeasureError(f"{vvp} is missing or older than {source}; run make cosim")
+
+    return {
+        "root": root,
+        "header": header,
+        "header_text": header.read_text(),
+        "netlist": netlist,
+        "folder": (root / os.environ["SIGNOFF_DIR"]).resolve(),
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "vdd": vdd,
+        "vvp": vvp,
+    }
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+
+
+def simulate(settings):
+    """Run both halves at once and return each half's record path or the reason it failed."""
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    running = {}
+    try:
+        for half in HALVES:
+            folder = settings["folder"] / f"decide_{half.label}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / RECORD).unlink(missing_ok=True)
+            (folder / ".spiceinit").write_text(spiceinit())
+            (folder / "decide.sp").write_text(deck(half, settings))
+            log = open(folder / "ngspice.log", "w")
+            process = subprocess.Popen(
+                ["ngspice", "-b", "decide.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                stdin=subprocess.DEVNULL, env=dict(environment, SPICE_USERINIT_DIR=str(folder)))
+            running[half.label] = (process, log, folder)
+
+        outcome = {}
+        for label, (process, log, folder) in running.items():
+            code = process.wait()
+            log.close()
+            errors = log_errors((folder / "ngspice.log").read_text(errors="replace"))
+            if code != 0 or errors:
+                first = errors[0] if errors else f"exit code {code}"
+                outcome[label] = MeasureError(f"ngspice failed ({first[:160]}); see {folder / 'ngspice.log'}")
+            else:
+                outcome[label] = folder / RECORD
+        return outcome
+    finally:
+        for process, log, _ in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+
+def level(value, vdd, name, time):
+    if value < RAIL_MARGIN * vdd:
+        return 0
+    if value > (1 - RAIL_MARGIN) * vdd:
+        return 1
+    raise MeasureError(f"{name} reads {value:.4g} V at {time:.9g} s, neither low nor high")
+
+
+def decisions(table, period, vdd):
+    """Count and rise read half a clk period after each rising edge of valid."""
+    time = table["time"]
+    measure.check_scale(time)
+    found = []
+    for edge in measure.rising_edges(time, table["valid"], vdd / 2):
+        at = edge + period / 2
+        if at > time[-1]:
+            raise MeasureError(f"the record ends inside the valid pulse at {edge:.9g} s")
+        bits = {name: level(float(np.interp(at, time, table[name])), vdd, name, at) for name in SIGNALS}
+        if not bits["valid"]:
+            raise MeasureError(f"valid at {edge:.9g} s is shorter than half a clk period")
+        count = sum(bits[f"count{bit}"] << bit for bit in range(BITS))
+        found.append(Decision(float(edge), count, bits["rise"]))
+    return found
+
+
+def judge(found, schedule):
+    """Match one decision to each window by its time, so a lost or extra window fails."""
+    if len(found) != len(WINDOWS):
+        raise MeasureError(f"{len(found)} decisions where {len(WINDOWS)} windows were run")
+    for window, decision in enumerate(found):
+        expected = schedule.decision(window)
+        if abs(decision.time - expected) > schedule.period / 4:
+            raise MeasureError(
+                f"the {WINDOWS[window]} decision came at {decision.time:.9g} s, "
+                f"not at {expected:.9g} s after a window of {WINDOW} clk periods")
+    return Result(
+        counts={name: decision.count for name, decision in zip(WINDOWS, found)},
+        rises={name: decision.rise for name, decision in zip(WINDOWS, found)},
+    )
+
+
+def read_half(record, half, vdd):
+    schedule = Schedule.of(half)
+    table = measure.read_table(record, ["time", *SIGNALS])
+    end = table["time"][-1]
+    if end < schedule.stop * (1 - 1e-9):
+        raise MeasureError(f"{record}: the record ends at {end:.9g} s, before {schedule.stop:.9g} s")
+    return judge(decisions(table, schedule.period, vdd), schedule)
+
+
+def report(results, stream):
+    for label, result in results.items():
+        for name in WINDOWS:
+            print(f"counts_{label}_{name} = {result.counts[name]}", file=stream)
+        for name in EXPECTED_RISE:
+            print(f"rise_{label}_{name} = {result.rises[name]}", file=stream)
+    print(f"correct_bits = {sum(result.correct for result in results.values())}", file=stream)
+
+
+def stop_on_signal(number, frame):
+    raise SystemExit(128 + number)
+
+
+def main():
+    signal.signal(signal.SIGTERM, stop_on_signal)
+    root = Path.cwd()
+    try:
+        settings = settings_from_environment(root)
+        outcome = simulate(settings)
+    except MeasureError as error:
+        print(f"decide: {error}", file=sys.stderr)
+        return 1
+
+    results, failures = {}, []
+    for half in HALVES:
+        try:
+            if isinstance(outcome[half.label], Exception):
+                raise outcome[half.label]
+            results[half.label] = read_half(outcome[half.label], half, settings["vdd"])
+        except MeasureError as error:
+            failures.append(f"{half.label} half: {error}")
+
+    if failures:
+        for message in failures:
+            print(f"decide: {message}", file=sys.stderr)
+        return 1
+    report(results, sys.stdout)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+lenif bias block at its operating point
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vload vdd load 0
+xbias load vss vbn vbp vth lenif_bias
+
+* one unit copy of each output, as a block mirrors it
+xsink copy vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vcopy vdd copy 0
+xsource source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+vsource source vss 0
+cvth vth vss 20f
+
+.control
+tran 50n 40u 0 50n
+meas tran supply avg i(vload) from=30u to=40u
+meas tran sink avg i(vcopy) from=30u to=40u
+meas tran source avg i(vsource) from=30u to=40u
+meas tran threshold avg v(vth) from=30u to=40u
+meas tran gate avg v(vbn) from=30u to=40u
+if (supply = 0 | sink = 0 | source = 0 | threshold = 0 | gate = 0)
+  echo "bias_block: a measure failed"
+  quit 1
+end
+let idd = supply * 1e6
+let sink_na = sink * 1e9
+let source_na = source * 1e9
+echo "idd_ua = $&idd"
+echo "unit_sink_na = $&sink_na"
+echo "unit_source_na = $&source_na"
+echo "vth_v = $&threshold"
+echo "vbn_v = $&gate"
+.endc
+.end

@@ -1,0 +1,142 @@
+lenif integrator block
+
+.include spice/lenif_integrator.spice
+
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vddb vddb 0 {vdd}
+
+* bias references
+ibn vddb vbn dc 0.2u
+xrefn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4
+ibp vbp 0 dc 0.2u
+xrefp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+
+vref vref0 0 dc 0.65
+rref vref0 vref 100
+
+* integrator with its loads
+xint vdd 0 vbn vbp vref iin vint lenif_integrator
+csource iin 0 0.5p
+ccomp vint 0 20f
+iin 0 iin dc 1u
+
+* dc path sets vint near vth
+lhold vint hold 1e9
+vhold hold iin dc 0.25
+
+* packet dump from cp precharged to vpre
+cp cp 0 1p
+xdump iin gate cp 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
+vgate gate0 0 pulse(0 {vdd} 100n 2n 2n 200n 10u)
+rgate gate0 gate 1k
+.ic v(cp)=0.15
+
+* open-loop copy with its output held
+* It gets its own bias and inputs: sharing them with the closed loop stalls the
+* transient at the dump edge.
+ibn_open vdda vbn_open dc 0.2u
+xrefn_open vbn_open vbn_open 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4
+ibp_open vbp_open 0 dc 0.2u
+xrefp_open vbp_open vbp_open vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+xopen vdda 0 vbn_open vbp_open vin vneg vout lenif_ota
+vin vin 0 dc 0.65 ac 1
+vneg vneg 0 dc 0.65
+vout vout 0 dc 0.9 ac 0
+
+.save i(vin) v(iin) v(vref) v(vint) v(cp) v(xint.xota.tail) i(vdd) i(vout)
+
+.control
+op
+let iq_ua = -i(vdd) * 1e6
+let vint_v = v(vint)
+echo "iq_ua = $&iq_ua"
+echo "vint_v = $&vint_v"
+
+ac dec 20 10 1g
+let gm = mag(i(vout))
+meas ac gm_low find gm at=100
+let gm_us = gm_low * 1e6
+echo "gm_us = $&gm_us"
+set gm_value = $&gm_low
+alter @vin[acmag] = 0
+alter @vout[acmag] = 1
+ac dec 20 10 1g
+let gout = mag(i(vout))
+meas ac gout_low find gout at=100
+let gain_db = 20 * log10($gm_value / gout_low)
+echo "gain_db = $&gain_db"
+
+* loop gain broken at the output: held-output Gm into the output admittance,
+* the 1.05 pF at vint and Cint in series with the virtual ground's capacitance
+let s = 2 * pi * frequency * j(1)
+let gm_s = ac1.vout#branch
+let c_gate = -imag(ac1.vin#branch) / (2 * pi * frequency)
+let c_int = 8.01p
+let c_off = 0.52p + c_gate
+let c_on = c_off + 1p
+let y_out = -i(vout) + s * 1.05p
+let loop_off = gm_s / (y_out + s * c_int * c_off / (c_int + c_off)) * c_int / (c_int + c_off)
+let loop_on = gm_s / (y_out + s * c_int * c_on / (c_int + c_on)) * c_int / (c_int + c_on)
+let mag_off = mag(loop_off)
+let mag_on = mag(loop_on)
+let phase_off = 180 / pi * cph(loop_off)
+let phase_on = 180 / pi * cph(loop_on)
+let cross_off = 0
+let cross_on = 0
+meas ac cross_off when mag_off=1
+meas ac cross_on when mag_on=1
+if cross_off = 0 or cross_on = 0
+  echo "no loop crossover"
+  quit 1
+end
+meas ac lag_off find phase_off at=cross_off
+meas ac lag_on find phase_on at=cross_on
+let pm_off_deg = 180 + lag_off
+let pm_on_deg = 180 + lag_on
+echo "pm_off_deg = $&pm_off_deg"
+echo "pm_on_deg = $&pm_on_deg"
+
+* The 1 GH inductor stalls the transient in its first steps, so it drops to 1 kH,
+* whose 1 uA moves by under 1 pA over the run. A print step under 1 ns also stalls it.
+alter lhold = 1e3
+tran 1n 600n 0 0.5n
+let err = v(iin) - v(vref)
+let dip = 999
+let tsettle = 999
+let tailext = 999
+let err_before = 999
+let dip_area = 999
+let vint_before = 999
+let vint_after = 999
+let cp_after = 999
+meas tran err_before find err at=99n
+meas tran vint_before find v(vint) at=99n
+let shift = err - err_before
+let abserr = abs(shift)
+meas tran dip min shift from=100n to=350n
+meas tran tsettle when abserr=1m fall=last
+meas tran tailext min v(xint.xota.tail) from=100n to=350n
+meas tran dip_area integ shift from=100n to=590n
+meas tran vint_after find v(vint) at=590n
+meas tran cp_after find v(cp) at=590n
+if dip > 1 or tsettle > 1 or tailext > 1 or err_before > 1 or dip_area > 1 or vint_after > 1.8 or cp_after > 1
+  echo "a transient measure failed"
+  quit 1
+end
+let dip_mv = dip * 1e3
+let settle_ns = (tsettle - 100n) * 1e9
+echo "dip_mv = $&dip_mv"
+echo "settle_ns = $&settle_ns"
+echo "tail_v = $&tailext"
+
+* charge the output returned: Cp's share through Cint plus the 1.05 pF at vint
+let returned = 1p * (cp_after - 0.15) + 1.05p * (vint_after - vint_before)
+let gm_eff_ratio = returned / (-dip_area * $gm_value)
+echo "gm_eff_ratio = $&gm_eff_ratio"
+
+rusage everything
+quit 0
+.endc
+
+.end

@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each entry is a failure met while designing a block, with its cause and the fix that was kept.
+
+Bias
+----
+
+Start-up leak at fast and hot corners
+   The start-up leak stack of two pfet_01v8 devices (W = 0.5 um, L = 8 um), gated by ``vth``, carried 110 nA at ff, 70 C and 1.98 V, because ``vth`` falls to 0.8 V there. The 100 nA sense device lost to it, and the kick device stayed half on. A third leak device and a 200 nA sense fixed it, and the leak is now 78 nA at that corner and 1.4 nA at tt.
+
+No model at the slow corner for a long narrow pfet
+   A pfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss with "Pclm is not positive" in its model bin. The leak stack uses W = 0.5 um and L = 8 um devices instead.
+
+Comparator
+----------
+
+Load ratio set by width
+   A cross-coupled load of W = 1.08 um against a diode load of W = 1 um gave an effective ratio of only 1.011, because of the narrow-width effect, and 0.17 mV of hysteresis. The loads are now built from equal 0.5 um fingers, six cross-coupled against five diodes.
+
+Erratic 0.42 um fingers
+   Load fingers of 0.42 um gave erratic trip points, and one ratio held its state over a band wider than 40 mV. Fingers of 0.5 um behave monotonically.
+
+Slow release with long loads
+   With loads of L = 0.5 um the release delay was 280 ns to 300 ns. Inside the hysteresis band the high latch node sits near ``vdd`` and must creep down about 0.5 V on the overdrive current alone. A shorter input pair (L = 0.25 um) and loads of L = 0.4 um keep that swing small. Loads shorter than 0.4 um make the hysteresis fall with temperature (7.1, 5.7 and 4.3 mV at 0, 27 and 70 C for L = 0.22 um).
+
+Hysteresis spread under mismatch
+   Twelve mismatch samples of the comparator block bench at tt gave hysteresis from 0.14 mV to 11.3 mV, and trip midpoints moved by about 10 mV. The ratio of cross-coupled to diode devices is only ln(6/5), about 0.18, and the threshold mismatch of 1 um2 load devices gives about the same spread. This is open. A hysteresis set by a current steered by the output state, ratioed in long current-source devices, would not depend on the load's threshold match.
+
+Side decks without the kit's compatibility mode
+   Plain ngspice without ``set ngbehavior=hsa`` read 5.19 mV of hysteresis where ``signoff sim`` read 6.00 mV. Tuning decks run through ``signoff sim``.
+
+Phase generator
+---------------
+
+Gap collapse
+   With the bias tail under the switching nfet of a gap stage, the tail's drain sat at 0 V. When the switch turned on it took charge from the output at once and tripped the next stage, leaving a 1.7 ns gap. The tail now sits between the output and the switching nfet.
+
+Gap stretched by a long-channel load
+   A second stage of L = 4 um loaded the bias-limited node and gave an 80 ns gap. At L = 0.5 um the gap is about 31 ns, and the supply current fell by 0.24 uA.
+
+Resistor self-capacitance in the dump timer
+   res_high_po of W = 0.35 um carries about 0.14 fF per um of its own capacitance to the substrate, against about 0.97 kOhm per um. A line of several MOhm therefore holds 0.3 pF to 1 pF of its own, whose charge costs C V f on every packet. A 2.8 MOhm line cost about 0.7 uA at 2 MHz, so the timer does not fit its 0.2 uA budget as drawn.

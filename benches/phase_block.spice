@@ -2,19 +2,20 @@ Lenif phase generator with its packet, held and single requests
 
 * supplies
 vdut vdd 0 {vdd}
-vreference reference_supply 0 {vdd}
 vground vss 0 0
 vhalf half 0 {vdd / 2}
 
-* bias references
-ibias_n reference_supply vbn 0.2u
-xreference_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4
-ibias_p vbp vss 0.2u
-xreference_p vbp vbp reference_supply reference_supply sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+* bias
+xbias vdd_bias vss vbn vbp vth lenif_bias
+vbias_supply vdd_bias 0 {vdd}
+cvth vth vss 20f
 
-* request: idle after a started cycle, held from 1 us to 4 us, then two single requests
+* request: idle after a started cycle, held from 1 us to 4 us, two single requests, then 2 MHz
 vrequest request 0 pwl(0 0 1u 0 1.005u {vdd} 4u {vdd} 4.005u 0 5u 0 5.005u {vdd} 5.1u {vdd} 5.105u 0
-+ 6.5u 0 6.505u {vdd} 6.6u {vdd} 6.605u 0)
++ 6.5u 0 6.505u {vdd} 6.6u {vdd} 6.605u 0
++ 7u 0 7.005u {vdd} 7.1u {vdd} 7.105u 0 7.5u 0 7.505u {vdd} 7.6u {vdd} 7.605u 0
++ 8u 0 8.005u {vdd} 8.1u {vdd} 8.105u 0 8.5u 0 8.505u {vdd} 8.6u {vdd} 8.605u 0
++ 9u 0 9.005u {vdd} 9.1u {vdd} 9.105u 0 9.5u 0 9.505u {vdd} 9.6u {vdd} 9.605u 0)
 rrequest request fire 10k
 
 xphase vdd vss vbn vbp fire ph1 ph1_b ph2 ph2_b pulse lenif_phase
@@ -34,7 +35,7 @@ xpacket vss vref vpre iin ph1 ph1_b ph2 ph2_b lenif_packet
 .ic v(xphase.run_b)=0
 
 .save v(ph1) v(ph2) v(half) i(viin) i(vdut)
-.tran 0.2n 7.5u 0 1n
+.tran 0.2n 10u 0 1n
 
 .control
 rusage everything
@@ -42,55 +43,80 @@ run
 let level = v(half)[0]
 
 * a failed measure leaves its sentinel value
-let recover = -1
-let start = -1
-let rise2 = -1
-let fall2 = -1
-let rise1 = -1
-let next = -1
-let last = -1
-let supply = 1
-let delivered = 1
-let single = 1
+let raw_recover = -1
+let raw_start = -1
+let raw_rise2 = -1
+let raw_fall2 = -1
+let raw_rise1 = -1
+let raw_next = -1
+let raw_last = -1
+let raw_supply = 1
+let raw_delivered = 1
+let raw_single = 1
+let raw_slow_start = -1
+let raw_slow_last = -1
+let raw_slow_supply = 1
 
-meas tran recover when v(ph1)=level rise=1
+meas tran raw_recover when v(ph1)=level rise=1
 
 * held request, one cycle from a ph1 fall after lock
-meas tran start when v(ph1)=level fall=1 td=1.6u
-meas tran rise2 when v(ph2)=level rise=1 td=$&start
-meas tran fall2 when v(ph2)=level fall=1 td=$&rise2
-meas tran rise1 when v(ph1)=level rise=1 td=$&fall2
-meas tran next when v(ph1)=level fall=1 td=$&rise1
-meas tran last when v(ph1)=level fall=4 td=$&rise1
-meas tran supply avg i(vdut) from=$&start to=$&last
-meas tran delivered integ i(viin) from=$&start to=$&next
+meas tran raw_start when v(ph1)=level fall=1 td=1.6u
+meas tran raw_rise2 when v(ph2)=level rise=1 td=$&raw_start
+meas tran raw_fall2 when v(ph2)=level fall=1 td=$&raw_rise2
+meas tran raw_rise1 when v(ph1)=level rise=1 td=$&raw_fall2
+meas tran raw_next when v(ph1)=level fall=1 td=$&raw_rise1
+meas tran raw_last when v(ph1)=level fall=4 td=$&raw_rise1
+meas tran raw_supply avg i(vdut) from=$&raw_start to=$&raw_last
+meas tran raw_delivered integ i(viin) from=$&raw_start to=$&raw_next
 
 * single request at 5 us
-meas tran single integ i(viin) from=4.8u to=6.4u
+meas tran raw_single integ i(viin) from=4.8u to=6.4u
 
-if recover < 0 | start < 0 | rise2 < 0 | fall2 < 0 | rise1 < 0 | next < 0 | last < 0 | supply > 0 | delivered > 0 | single > 0
+* 2 MHz requests, four whole periods
+meas tran raw_slow_start when v(ph1)=level fall=1 td=7.4u
+meas tran raw_slow_last when v(ph1)=level fall=5 td=7.4u
+meas tran raw_slow_supply avg i(vdut) from=$&raw_slow_start to=$&raw_slow_last
+
+if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 < 0 | raw_next < 0 | raw_last < 0 | raw_supply > 0 | raw_delivered > 0 | raw_single > 0 | raw_slow_start < 0 | raw_slow_last < 0 | raw_slow_supply > 0
   echo "phase_block: a measure failed"
   quit 1
 end
 
-let recover_ns = recover * 1e9
-let gap1_ns = (rise2 - start) * 1e9
-let dump_ns = (fall2 - rise2) * 1e9
-let gap2_ns = (rise1 - fall2) * 1e9
-let holdoff_ns = (next - rise1) * 1e9
-let busy_ns = (next - start) * 1e9
-let charge_pc = -delivered * 1e12
-let charge_single_pc = -single * 1e12
-let idd_ua = -supply * 1e6
+* comparator release delay at 5 mV of overdrive, from the comparator block bench at the same corner
+let release_ns = 165
+if level < 0.85
+  let release_ns = 161
+end
+if level > 0.95
+  let release_ns = 176
+end
+
+let recover_ns = raw_recover * 1e9
+let gap1_ns = (raw_rise2 - raw_start) * 1e9
+let dump_ns = (raw_fall2 - raw_rise2) * 1e9
+let gap2_ns = (raw_rise1 - raw_fall2) * 1e9
+let holdoff_ns = (raw_next - raw_rise1) * 1e9
+let busy_ns = (raw_next - raw_start) * 1e9
+let release_room_ns = dump_ns + gap2_ns + holdoff_ns - 60 - release_ns
+let held_rate_mhz = 4e-6 / (raw_last - raw_start)
+let charge_pc = -raw_delivered * 1e12
+let charge_single_pc = -raw_single * 1e12
+let idd_ua = -raw_supply * 1e6
+let slow_rate_mhz = 4e-6 / (raw_slow_last - raw_slow_start)
+let idd_2mhz_ua = -raw_slow_supply * 1e6
 echo "recover_ns = $&recover_ns"
 echo "gap1_ns = $&gap1_ns"
 echo "dump_ns = $&dump_ns"
 echo "gap2_ns = $&gap2_ns"
 echo "holdoff_ns = $&holdoff_ns"
 echo "busy_ns = $&busy_ns"
+echo "release_room_ns = $&release_room_ns"
 echo "charge_pc = $&charge_pc"
 echo "charge_single_pc = $&charge_single_pc"
+echo "held_rate_mhz = $&held_rate_mhz"
 echo "idd_ua = $&idd_ua"
+echo "slow_rate_mhz = $&slow_rate_mhz"
+echo "idd_2mhz_ua = $&idd_2mhz_ua"
 rusage everything
 quit 0
 .endc

@@ -17,339 +17,456 @@ C {opin.sym} -200 -220 0 0 {name=p9 lab=pulse}
 T {request gate and run latch} 0 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=set_b}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=fire}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=set_b_stack}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=set_b_stack}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=fire}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=MN1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=set_b_stack}
-C {lab_pin.sym} 160 0 0 0 {name=l6 lab=ready}
-C {lab_pin.sym} 200 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 200 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP1A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 30 0 0 {name=l9 lab=set_b}
-C {lab_pin.sym} 340 0 0 0 {name=l10 lab=fire}
-C {lab_pin.sym} 380 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MP1B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 30 0 0 {name=l13 lab=set_b}
-C {lab_pin.sym} 520 0 0 0 {name=l14 lab=ready}
-C {lab_pin.sym} 560 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 560 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN2A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l17 lab=run}
-C {lab_pin.sym} 700 0 0 0 {name=l18 lab=set_b}
-C {lab_pin.sym} 740 30 0 0 {name=l19 lab=run_stack}
-C {lab_pin.sym} 740 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l21 lab=run_stack}
-C {lab_pin.sym} 880 0 0 0 {name=l22 lab=run_b}
-C {lab_pin.sym} 920 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MP2A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 30 0 0 {name=l25 lab=run}
-C {lab_pin.sym} 1060 0 0 0 {name=l26 lab=set_b}
-C {lab_pin.sym} 1100 -30 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP2B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 0 {name=l29 lab=run}
-C {lab_pin.sym} 1240 0 0 0 {name=l30 lab=run_b}
-C {lab_pin.sym} 1280 -30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MN3A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=l33 lab=run_b}
-C {lab_pin.sym} 1420 0 0 0 {name=l34 lab=done_b}
-C {lab_pin.sym} 1460 30 0 0 {name=l35 lab=run_b_stack}
-C {lab_pin.sym} 1460 0 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 0 0 0 {name=MN3B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 -30 0 0 {name=l37 lab=run_b_stack}
-C {lab_pin.sym} 1600 0 0 0 {name=l38 lab=run}
-C {lab_pin.sym} 1640 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1640 0 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP3A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l41 lab=run_b}
-C {lab_pin.sym} 1780 0 0 0 {name=l42 lab=done_b}
-C {lab_pin.sym} 1820 -30 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1820 0 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 0 0 0 {name=MP3B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 30 0 0 {name=l45 lab=run_b}
-C {lab_pin.sym} 1960 0 0 0 {name=l46 lab=run}
-C {lab_pin.sym} 2000 -30 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 2000 0 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=set_b_stack}
+C {lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ready}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 420 30 0 0 {name=l10 lab=set_b}
+C {lab_pin.sym} 380 0 0 0 {name=l11 lab=fire}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 620 30 0 0 {name=l14 lab=set_b}
+C {lab_pin.sym} 580 0 0 0 {name=l15 lab=ready}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=run}
+C {lab_pin.sym} 820 30 0 0 {name=l18 lab=run_stack}
+C {lab_pin.sym} 780 0 0 0 {name=l19 lab=set_b}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=run_stack}
+C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 980 0 0 0 {name=l23 lab=run_b}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP2A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1220 30 0 0 {name=l26 lab=run}
+C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=set_b}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP2B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1420 30 0 0 {name=l30 lab=run}
+C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=run_b}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN3A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=run_b}
+C {lab_pin.sym} 1620 30 0 0 {name=l34 lab=run_b_stack}
+C {lab_pin.sym} 1580 0 0 0 {name=l35 lab=done_b}
+C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN3B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=run_b_stack}
+C {lab_pin.sym} 1820 30 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l39 lab=run}
+C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP3A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 2020 30 0 0 {name=l42 lab=run_b}
+C {lab_pin.sym} 1980 0 0 0 {name=l43 lab=done_b}
+C {lab_pin.sym} 2020 0 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP3B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 2220 30 0 0 {name=l46 lab=run_b}
+C {lab_pin.sym} 2180 0 0 0 {name=l47 lab=run}
+C {lab_pin.sym} 2220 0 0 0 {name=l48 lab=vdd}
 T {non-overlap, each phase waits for the other to open} 0 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN4A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l49 lab=open1}
-C {lab_pin.sym} -20 240 0 0 {name=l50 lab=run}
-C {lab_pin.sym} 20 270 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 20 270 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} -20 240 0 0 {name=l51 lab=run}
 C {lab_pin.sym} 20 240 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 240 0 0 {name=MN4B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 210 0 0 {name=l53 lab=open1}
-C {lab_pin.sym} 160 240 0 0 {name=l54 lab=ph2}
-C {lab_pin.sym} 200 270 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 200 240 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 240 0 0 {name=MP4A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 270 0 0 {name=l57 lab=open1_stack}
-C {lab_pin.sym} 340 240 0 0 {name=l58 lab=run}
-C {lab_pin.sym} 380 210 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 380 240 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 240 0 0 {name=MP4B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 270 0 0 {name=l61 lab=open1}
-C {lab_pin.sym} 520 240 0 0 {name=l62 lab=ph2}
-C {lab_pin.sym} 560 210 0 0 {name=l63 lab=open1_stack}
-C {lab_pin.sym} 560 240 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=MN5A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 210 0 0 {name=l65 lab=open2}
-C {lab_pin.sym} 700 240 0 0 {name=l66 lab=run_b}
-C {lab_pin.sym} 740 270 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 740 240 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MN5B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 210 0 0 {name=l69 lab=open2}
-C {lab_pin.sym} 880 240 0 0 {name=l70 lab=ph1}
-C {lab_pin.sym} 920 270 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 920 240 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 240 0 0 {name=MP5A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l73 lab=open2_stack}
-C {lab_pin.sym} 1060 240 0 0 {name=l74 lab=run_b}
-C {lab_pin.sym} 1100 210 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1100 240 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 240 0 0 {name=MP5B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 270 0 0 {name=l77 lab=open2}
-C {lab_pin.sym} 1240 240 0 0 {name=l78 lab=ph1}
-C {lab_pin.sym} 1280 210 0 0 {name=l79 lab=open2_stack}
-C {lab_pin.sym} 1280 240 0 0 {name=l80 lab=vdd}
-T {gap delays, rising edge only, 400 nA tails from vbn} 0 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l81 lab=late1_b}
-C {lab_pin.sym} -20 480 0 0 {name=l82 lab=open1}
-C {lab_pin.sym} 20 450 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 20 480 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 180 480 0 0 {name=MN6T W=16 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 450 0 0 {name=l85 lab=late1_b}
-C {lab_pin.sym} 160 480 0 0 {name=l86 lab=vbn}
-C {lab_pin.sym} 200 510 0 0 {name=l87 lab=late1_b_tail}
-C {lab_pin.sym} 200 480 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=MN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 450 0 0 {name=l89 lab=late1_b_tail}
-C {lab_pin.sym} 340 480 0 0 {name=l90 lab=open1}
-C {lab_pin.sym} 380 510 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 380 480 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 480 0 0 {name=MN7 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 450 0 0 {name=l93 lab=late1}
-C {lab_pin.sym} 520 480 0 0 {name=l94 lab=late1_b}
-C {lab_pin.sym} 560 510 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 560 480 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 480 0 0 {name=MP7 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 510 0 0 {name=l97 lab=late1}
-C {lab_pin.sym} 700 480 0 0 {name=l98 lab=late1_b}
-C {lab_pin.sym} 740 450 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 740 480 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=MP8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 510 0 0 {name=l101 lab=late2_b}
-C {lab_pin.sym} 880 480 0 0 {name=l102 lab=open2}
-C {lab_pin.sym} 920 450 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 920 480 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 480 0 0 {name=MN8T W=16 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 450 0 0 {name=l105 lab=late2_b}
-C {lab_pin.sym} 1060 480 0 0 {name=l106 lab=vbn}
-C {lab_pin.sym} 1100 510 0 0 {name=l107 lab=late2_b_tail}
-C {lab_pin.sym} 1100 480 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 480 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 450 0 0 {name=l109 lab=late2_b_tail}
-C {lab_pin.sym} 1240 480 0 0 {name=l110 lab=open2}
-C {lab_pin.sym} 1280 510 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1280 480 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=MN9 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 450 0 0 {name=l113 lab=late2}
-C {lab_pin.sym} 1420 480 0 0 {name=l114 lab=late2_b}
-C {lab_pin.sym} 1460 510 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1460 480 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 480 0 0 {name=MP9 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 510 0 0 {name=l117 lab=late2}
-C {lab_pin.sym} 1600 480 0 0 {name=l118 lab=late2_b}
-C {lab_pin.sym} 1640 450 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 1640 480 0 0 {name=l120 lab=vdd}
-T {switch drivers} 0 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MN10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l121 lab=ph1_b}
-C {lab_pin.sym} -20 720 0 0 {name=l122 lab=late1}
-C {lab_pin.sym} 20 750 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 720 0 0 {name=MP10 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 750 0 0 {name=l125 lab=ph1_b}
-C {lab_pin.sym} 160 720 0 0 {name=l126 lab=late1}
-C {lab_pin.sym} 200 690 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 200 720 0 0 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 720 0 0 {name=MN11 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 690 0 0 {name=l129 lab=ph1}
-C {lab_pin.sym} 340 720 0 0 {name=l130 lab=ph1_b}
-C {lab_pin.sym} 380 750 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 380 720 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 720 0 0 {name=MP11 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 750 0 0 {name=l133 lab=ph1}
-C {lab_pin.sym} 520 720 0 0 {name=l134 lab=ph1_b}
-C {lab_pin.sym} 560 690 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 560 720 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=MN12 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 690 0 0 {name=l137 lab=ph2_b}
-C {lab_pin.sym} 700 720 0 0 {name=l138 lab=late2}
-C {lab_pin.sym} 740 750 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 740 720 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=MP12 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 750 0 0 {name=l141 lab=ph2_b}
-C {lab_pin.sym} 880 720 0 0 {name=l142 lab=late2}
-C {lab_pin.sym} 920 690 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 920 720 0 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 720 0 0 {name=MN13 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 690 0 0 {name=l145 lab=ph2}
-C {lab_pin.sym} 1060 720 0 0 {name=l146 lab=ph2_b}
-C {lab_pin.sym} 1100 750 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 1100 720 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MP13 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 0 {name=l149 lab=ph2}
-C {lab_pin.sym} 1240 720 0 0 {name=l150 lab=ph2_b}
-C {lab_pin.sym} 1280 690 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1280 720 0 0 {name=l152 lab=vdd}
-T {pulse buffer for 50 fF} 0 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MN14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l153 lab=pulse_b}
-C {lab_pin.sym} -20 960 0 0 {name=l154 lab=late2}
-C {lab_pin.sym} 20 990 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 960 0 0 {name=MP14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 990 0 0 {name=l157 lab=pulse_b}
-C {lab_pin.sym} 160 960 0 0 {name=l158 lab=late2}
-C {lab_pin.sym} 200 930 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 200 960 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 960 0 0 {name=MN15 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 930 0 0 {name=l161 lab=pulse}
-C {lab_pin.sym} 340 960 0 0 {name=l162 lab=pulse_b}
-C {lab_pin.sym} 380 990 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 380 960 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 960 0 0 {name=MP15 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 990 0 0 {name=l165 lab=pulse}
-C {lab_pin.sym} 520 960 0 0 {name=l166 lab=pulse_b}
-C {lab_pin.sym} 560 930 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 560 960 0 0 {name=l168 lab=vdd}
-T {dump timer runs while ph1 is open, reset at the far end and the middle} 0 1110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l169 lab=timer_top}
-C {lab_pin.sym} -20 1200 0 0 {name=l170 lab=ph1}
-C {lab_pin.sym} 20 1230 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 1200 0 0 {name=MP16 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 1230 0 0 {name=l173 lab=timer_top}
-C {lab_pin.sym} 160 1200 0 0 {name=l174 lab=ph1}
-C {lab_pin.sym} 200 1170 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 200 1200 0 0 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=MN17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1170 0 0 {name=l177 lab=line4}
-C {lab_pin.sym} 340 1200 0 0 {name=l178 lab=ph1}
-C {lab_pin.sym} 380 1230 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 380 1200 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1200 0 0 {name=MN18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 1170 0 0 {name=l181 lab=ramp}
-C {lab_pin.sym} 520 1200 0 0 {name=l182 lab=ph1}
-C {lab_pin.sym} 560 1230 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 560 1200 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1200 0 0 {name=C1 W=4.0 L=4.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 0 {name=l185 lab=ramp}
-C {lab_pin.sym} 720 1230 0 0 {name=l186 lab=vss}
-T {res_high_po line, 2.8 MOhm; its own poly capacitance sets most of the time} 0 1350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=R1 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1410 0 0 {name=l187 lab=timer_top}
-C {lab_pin.sym} 0 1470 0 0 {name=l188 lab=line1}
-C {lab_pin.sym} -20 1440 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 180 1440 0 0 {name=R2 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 180 1410 0 0 {name=l190 lab=line1}
-C {lab_pin.sym} 180 1470 0 0 {name=l191 lab=line2}
-C {lab_pin.sym} 160 1440 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 1440 0 0 {name=R3 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1410 0 0 {name=l193 lab=line2}
-C {lab_pin.sym} 360 1470 0 0 {name=l194 lab=line3}
-C {lab_pin.sym} 340 1440 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 540 1440 0 0 {name=R4 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 540 1410 0 0 {name=l196 lab=line3}
-C {lab_pin.sym} 540 1470 0 0 {name=l197 lab=line4}
-C {lab_pin.sym} 520 1440 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1440 0 0 {name=R5 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1410 0 0 {name=l199 lab=line4}
-C {lab_pin.sym} 720 1470 0 0 {name=l200 lab=line5}
-C {lab_pin.sym} 700 1440 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 1440 0 0 {name=R6 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1410 0 0 {name=l202 lab=line5}
-C {lab_pin.sym} 900 1470 0 0 {name=l203 lab=line6}
-C {lab_pin.sym} 880 1440 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1440 0 0 {name=R7 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 1410 0 0 {name=l205 lab=line6}
-C {lab_pin.sym} 1080 1470 0 0 {name=l206 lab=line7}
-C {lab_pin.sym} 1060 1440 0 0 {name=l207 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1440 0 0 {name=R8 W=0.35 L=355.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 1410 0 0 {name=l208 lab=line7}
-C {lab_pin.sym} 1260 1470 0 0 {name=l209 lab=ramp}
-C {lab_pin.sym} 1240 1440 0 0 {name=l210 lab=vss}
-T {trip at the inverter threshold, long devices limit the crossbar current} 0 1590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MN19 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 0 {name=l211 lab=tripped_b}
-C {lab_pin.sym} -20 1680 0 0 {name=l212 lab=ramp}
-C {lab_pin.sym} 20 1710 0 0 {name=l213 lab=vss}
-C {lab_pin.sym} 20 1680 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 1680 0 0 {name=MP19 W=0.42 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 1710 0 0 {name=l215 lab=tripped_b}
-C {lab_pin.sym} 160 1680 0 0 {name=l216 lab=ramp}
-C {lab_pin.sym} 200 1650 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 200 1680 0 0 {name=l218 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1680 0 0 {name=MN20 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1650 0 0 {name=l219 lab=tripped}
-C {lab_pin.sym} 340 1680 0 0 {name=l220 lab=tripped_b}
-C {lab_pin.sym} 380 1710 0 0 {name=l221 lab=vss}
-C {lab_pin.sym} 380 1680 0 0 {name=l222 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 1680 0 0 {name=MP20 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 1710 0 0 {name=l223 lab=tripped}
-C {lab_pin.sym} 520 1680 0 0 {name=l224 lab=tripped_b}
-C {lab_pin.sym} 560 1650 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 560 1680 0 0 {name=l226 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1680 0 0 {name=MN21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1650 0 0 {name=l227 lab=done_b}
-C {lab_pin.sym} 700 1680 0 0 {name=l228 lab=tripped}
-C {lab_pin.sym} 740 1710 0 0 {name=l229 lab=vss}
-C {lab_pin.sym} 740 1680 0 0 {name=l230 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1680 0 0 {name=MP21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1710 0 0 {name=l231 lab=done_b}
-C {lab_pin.sym} 880 1680 0 0 {name=l232 lab=tripped}
-C {lab_pin.sym} 920 1650 0 0 {name=l233 lab=vdd}
-C {lab_pin.sym} 920 1680 0 0 {name=l234 lab=vdd}
-T {precharge hold-off, 100 nA from vbp while ph1 is closed} 0 1830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MP22 W=4 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l235 lab=hold_source}
-C {lab_pin.sym} -20 1920 0 0 {name=l236 lab=vbp}
-C {lab_pin.sym} 20 1890 0 0 {name=l237 lab=vdd}
-C {lab_pin.sym} 20 1920 0 0 {name=l238 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 180 1920 0 0 {name=MP23 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 1950 0 0 {name=l239 lab=hold}
-C {lab_pin.sym} 160 1920 0 0 {name=l240 lab=ph1_b}
-C {lab_pin.sym} 200 1890 0 0 {name=l241 lab=hold_source}
-C {lab_pin.sym} 200 1920 0 0 {name=l242 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1920 0 0 {name=MN24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1890 0 0 {name=l243 lab=hold}
-C {lab_pin.sym} 340 1920 0 0 {name=l244 lab=ph1_b}
-C {lab_pin.sym} 380 1950 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 380 1920 0 0 {name=l246 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1920 0 0 {name=MN25 W=0.42 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 1890 0 0 {name=l247 lab=ready_b}
-C {lab_pin.sym} 520 1920 0 0 {name=l248 lab=hold}
-C {lab_pin.sym} 560 1950 0 0 {name=l249 lab=vss}
-C {lab_pin.sym} 560 1920 0 0 {name=l250 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MP25 W=0.42 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1950 0 0 {name=l251 lab=ready_b}
-C {lab_pin.sym} 700 1920 0 0 {name=l252 lab=hold}
-C {lab_pin.sym} 740 1890 0 0 {name=l253 lab=vdd}
-C {lab_pin.sym} 740 1920 0 0 {name=l254 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1920 0 0 {name=MN26 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1890 0 0 {name=l255 lab=ready}
-C {lab_pin.sym} 880 1920 0 0 {name=l256 lab=ready_b}
-C {lab_pin.sym} 920 1950 0 0 {name=l257 lab=vss}
-C {lab_pin.sym} 920 1920 0 0 {name=l258 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MP26 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1950 0 0 {name=l259 lab=ready}
-C {lab_pin.sym} 1060 1920 0 0 {name=l260 lab=ready_b}
-C {lab_pin.sym} 1100 1890 0 0 {name=l261 lab=vdd}
-C {lab_pin.sym} 1100 1920 0 0 {name=l262 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN4B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 210 0 0 {name=l53 lab=open1}
+C {lab_pin.sym} 220 270 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 180 240 0 0 {name=l55 lab=ph2}
+C {lab_pin.sym} 220 240 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=MP4A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 210 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 420 270 0 0 {name=l58 lab=open1_stack}
+C {lab_pin.sym} 380 240 0 0 {name=l59 lab=run}
+C {lab_pin.sym} 420 240 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MP4B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 210 0 0 {name=l61 lab=open1_stack}
+C {lab_pin.sym} 620 270 0 0 {name=l62 lab=open1}
+C {lab_pin.sym} 580 240 0 0 {name=l63 lab=ph2}
+C {lab_pin.sym} 620 240 0 0 {name=l64 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MN5A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 210 0 0 {name=l65 lab=open2}
+C {lab_pin.sym} 820 270 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 780 240 0 0 {name=l67 lab=run_b}
+C {lab_pin.sym} 820 240 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=MN5B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 210 0 0 {name=l69 lab=open2}
+C {lab_pin.sym} 1020 270 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 980 240 0 0 {name=l71 lab=ph1}
+C {lab_pin.sym} 1020 240 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MP5A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1220 270 0 0 {name=l74 lab=open2_stack}
+C {lab_pin.sym} 1180 240 0 0 {name=l75 lab=run_b}
+C {lab_pin.sym} 1220 240 0 0 {name=l76 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 240 0 0 {name=MP5B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 210 0 0 {name=l77 lab=open2_stack}
+C {lab_pin.sym} 1420 270 0 0 {name=l78 lab=open2}
+C {lab_pin.sym} 1380 240 0 0 {name=l79 lab=ph1}
+C {lab_pin.sym} 1420 240 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 240 0 0 {name=MN6I W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 210 0 0 {name=l81 lab=open1_b}
+C {lab_pin.sym} 1620 270 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 1580 240 0 0 {name=l83 lab=open1}
+C {lab_pin.sym} 1620 240 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=MP6I W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 210 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1820 270 0 0 {name=l86 lab=open1_b}
+C {lab_pin.sym} 1780 240 0 0 {name=l87 lab=open1}
+C {lab_pin.sym} 1820 240 0 0 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 240 0 0 {name=MN8I W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 210 0 0 {name=l89 lab=open2_b}
+C {lab_pin.sym} 2020 270 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1980 240 0 0 {name=l91 lab=open2}
+C {lab_pin.sym} 2020 240 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 240 0 0 {name=MP8I W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 210 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 2220 270 0 0 {name=l94 lab=open2_b}
+C {lab_pin.sym} 2180 240 0 0 {name=l95 lab=open2}
+C {lab_pin.sym} 2220 240 0 0 {name=l96 lab=vdd}
+T {gap 1, slow fall of late1_b, trip near vdd - Vsg} 0 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 20 510 0 0 {name=l98 lab=late1_b}
+C {lab_pin.sym} -20 480 0 0 {name=l99 lab=open1}
+C {lab_pin.sym} 20 480 0 0 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MN6T W=12 L=2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 450 0 0 {name=l101 lab=late1_b}
+C {lab_pin.sym} 220 510 0 0 {name=l102 lab=late1_b_tail}
+C {lab_pin.sym} 180 480 0 0 {name=l103 lab=vbn}
+C {lab_pin.sym} 220 480 0 0 {name=l104 lab=vss}
+T {300 nA sets the gap} 200 525 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 450 0 0 {name=l105 lab=late1_b_tail}
+C {lab_pin.sym} 420 510 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 380 480 0 0 {name=l107 lab=open1}
+C {lab_pin.sym} 420 480 0 0 {name=l108 lab=vss}
+T {switch below the tail, a tail node at 0 V would share charge with late_b} 400 525 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MP7A W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 450 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 620 510 0 0 {name=l110 lab=late1_stack}
+C {lab_pin.sym} 580 480 0 0 {name=l111 lab=open1_b}
+C {lab_pin.sym} 620 480 0 0 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 480 0 0 {name=MP7B W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 450 0 0 {name=l113 lab=late1_stack}
+C {lab_pin.sym} 820 510 0 0 {name=l114 lab=late1}
+C {lab_pin.sym} 780 480 0 0 {name=l115 lab=late1_b}
+C {lab_pin.sym} 820 480 0 0 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 480 0 0 {name=MN7A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 0 {name=l117 lab=late1}
+C {lab_pin.sym} 1020 510 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 980 480 0 0 {name=l119 lab=open1_b}
+C {lab_pin.sym} 1020 480 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MN7B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 0 {name=l121 lab=late1}
+C {lab_pin.sym} 1220 510 0 0 {name=l122 lab=late1_starve}
+C {lab_pin.sym} 1180 480 0 0 {name=l123 lab=late1_b}
+C {lab_pin.sym} 1220 480 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=MN7T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 450 0 0 {name=l125 lab=late1_starve}
+C {lab_pin.sym} 1420 510 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 1380 480 0 0 {name=l127 lab=vbn}
+C {lab_pin.sym} 1420 480 0 0 {name=l128 lab=vss}
+T {50 nA caps the crossbar on the slow edge} 1400 525 0 0 0.12 0.12 {}
+T {gap 2, slow fall of late2_b, trip near vdd - Vsg} 0 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 690 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 20 750 0 0 {name=l130 lab=late2_b}
+C {lab_pin.sym} -20 720 0 0 {name=l131 lab=open2}
+C {lab_pin.sym} 20 720 0 0 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MN8T W=12 L=2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 690 0 0 {name=l133 lab=late2_b}
+C {lab_pin.sym} 220 750 0 0 {name=l134 lab=late2_b_tail}
+C {lab_pin.sym} 180 720 0 0 {name=l135 lab=vbn}
+C {lab_pin.sym} 220 720 0 0 {name=l136 lab=vss}
+T {300 nA sets the gap} 200 765 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 690 0 0 {name=l137 lab=late2_b_tail}
+C {lab_pin.sym} 420 750 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 380 720 0 0 {name=l139 lab=open2}
+C {lab_pin.sym} 420 720 0 0 {name=l140 lab=vss}
+T {switch below the tail, a tail node at 0 V would share charge with late_b} 400 765 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 720 0 0 {name=MP9A W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 690 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 620 750 0 0 {name=l142 lab=late2_stack}
+C {lab_pin.sym} 580 720 0 0 {name=l143 lab=open2_b}
+C {lab_pin.sym} 620 720 0 0 {name=l144 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 720 0 0 {name=MP9B W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 690 0 0 {name=l145 lab=late2_stack}
+C {lab_pin.sym} 820 750 0 0 {name=l146 lab=late2}
+C {lab_pin.sym} 780 720 0 0 {name=l147 lab=late2_b}
+C {lab_pin.sym} 820 720 0 0 {name=l148 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=MN9A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 690 0 0 {name=l149 lab=late2}
+C {lab_pin.sym} 1020 750 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 980 720 0 0 {name=l151 lab=open2_b}
+C {lab_pin.sym} 1020 720 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MN9B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 0 {name=l153 lab=late2}
+C {lab_pin.sym} 1220 750 0 0 {name=l154 lab=late2_starve}
+C {lab_pin.sym} 1180 720 0 0 {name=l155 lab=late2_b}
+C {lab_pin.sym} 1220 720 0 0 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 720 0 0 {name=MN9T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 0 {name=l157 lab=late2_starve}
+C {lab_pin.sym} 1420 750 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 1380 720 0 0 {name=l159 lab=vbn}
+C {lab_pin.sym} 1420 720 0 0 {name=l160 lab=vss}
+T {50 nA caps the crossbar on the slow edge} 1400 765 0 0 0.12 0.12 {}
+T {switch drivers} 0 870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MN10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l161 lab=ph1_b}
+C {lab_pin.sym} 20 990 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} -20 960 0 0 {name=l163 lab=late1}
+C {lab_pin.sym} 20 960 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MP10 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 930 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 220 990 0 0 {name=l166 lab=ph1_b}
+C {lab_pin.sym} 180 960 0 0 {name=l167 lab=late1}
+C {lab_pin.sym} 220 960 0 0 {name=l168 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MN11 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=l169 lab=ph1}
+C {lab_pin.sym} 420 990 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 380 960 0 0 {name=l171 lab=ph1_b}
+C {lab_pin.sym} 420 960 0 0 {name=l172 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 960 0 0 {name=MP11 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 620 990 0 0 {name=l174 lab=ph1}
+C {lab_pin.sym} 580 960 0 0 {name=l175 lab=ph1_b}
+C {lab_pin.sym} 620 960 0 0 {name=l176 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MN12 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 930 0 0 {name=l177 lab=ph2_b}
+C {lab_pin.sym} 820 990 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 780 960 0 0 {name=l179 lab=late2}
+C {lab_pin.sym} 820 960 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 960 0 0 {name=MP12 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 1020 990 0 0 {name=l182 lab=ph2_b}
+C {lab_pin.sym} 980 960 0 0 {name=l183 lab=late2}
+C {lab_pin.sym} 1020 960 0 0 {name=l184 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MN13 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=l185 lab=ph2}
+C {lab_pin.sym} 1220 990 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 1180 960 0 0 {name=l187 lab=ph2_b}
+C {lab_pin.sym} 1220 960 0 0 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MP13 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1420 990 0 0 {name=l190 lab=ph2}
+C {lab_pin.sym} 1380 960 0 0 {name=l191 lab=ph2_b}
+C {lab_pin.sym} 1420 960 0 0 {name=l192 lab=vdd}
+T {pulse buffer for 50 fF} 0 1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=pulse_b}
+C {lab_pin.sym} 20 1230 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l195 lab=late2}
+C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 220 1230 0 0 {name=l198 lab=pulse_b}
+C {lab_pin.sym} 180 1200 0 0 {name=l199 lab=late2}
+C {lab_pin.sym} 220 1200 0 0 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN15 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l201 lab=pulse}
+C {lab_pin.sym} 420 1230 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 380 1200 0 0 {name=l203 lab=pulse_b}
+C {lab_pin.sym} 420 1200 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP15 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 620 1230 0 0 {name=l206 lab=pulse}
+C {lab_pin.sym} 580 1200 0 0 {name=l207 lab=pulse_b}
+C {lab_pin.sym} 620 1200 0 0 {name=l208 lab=vdd}
+T {dump timer, 50 nA into a MIM cap from the opening of ph1} 0 1350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP16 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 20 1470 0 0 {name=l210 lab=ramp}
+C {lab_pin.sym} -20 1440 0 0 {name=l211 lab=vbp}
+C {lab_pin.sym} 20 1440 0 0 {name=l212 lab=vdd}
+T {one bias finger} 0 1485 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MN16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1410 0 0 {name=l213 lab=ramp}
+C {lab_pin.sym} 220 1470 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 180 1440 0 0 {name=l215 lab=ph1}
+C {lab_pin.sym} 220 1440 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1440 0 0 {name=C1 W=4.1 L=4.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 1410 0 0 {name=l217 lab=ramp}
+C {lab_pin.sym} 400 1470 0 0 {name=l218 lab=vss}
+T {sets the dump time with the limit} 400 1485 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1440 0 0 {name=MP17 W=4 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1410 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 620 1470 0 0 {name=l220 lab=limit}
+C {lab_pin.sym} 580 1440 0 0 {name=l221 lab=vbp}
+C {lab_pin.sym} 620 1440 0 0 {name=l222 lab=vdd}
+T {two fingers into the limit resistor} 600 1485 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1440 0 0 {name=R1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1410 0 0 {name=l223 lab=limit}
+C {lab_pin.sym} 800 1470 0 0 {name=l224 lab=limit1}
+C {lab_pin.sym} 780 1440 0 0 {name=l225 lab=vss}
+T {same W as the bias resistor} 800 1485 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1440 0 0 {name=R2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1410 0 0 {name=l226 lab=limit1}
+C {lab_pin.sym} 1000 1470 0 0 {name=l227 lab=limit2}
+C {lab_pin.sym} 980 1440 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1440 0 0 {name=R3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1410 0 0 {name=l229 lab=limit2}
+C {lab_pin.sym} 1200 1470 0 0 {name=l230 lab=limit3}
+C {lab_pin.sym} 1180 1440 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1440 0 0 {name=R4 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1410 0 0 {name=l232 lab=limit3}
+C {lab_pin.sym} 1400 1470 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 1380 1440 0 0 {name=l234 lab=vss}
+T {trip when the ramp passes the limit, PMOS pair near ground} 0 1590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MP18 W=4 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 20 1710 0 0 {name=l236 lab=tail}
+C {lab_pin.sym} -20 1680 0 0 {name=l237 lab=vbp}
+C {lab_pin.sym} 20 1680 0 0 {name=l238 lab=vdd}
+T {100 nA tail} 0 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1680 0 0 {name=MP19A W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1650 0 0 {name=l239 lab=tail}
+C {lab_pin.sym} 220 1710 0 0 {name=l240 lab=mirror}
+C {lab_pin.sym} 180 1680 0 0 {name=l241 lab=ramp}
+C {lab_pin.sym} 220 1680 0 0 {name=l242 lab=vdd}
+T {small gate, little load on the ramp} 200 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1680 0 0 {name=MP19B W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1650 0 0 {name=l243 lab=tail}
+C {lab_pin.sym} 420 1710 0 0 {name=l244 lab=compared}
+C {lab_pin.sym} 380 1680 0 0 {name=l245 lab=limit}
+C {lab_pin.sym} 420 1680 0 0 {name=l246 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1680 0 0 {name=MN19A W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1650 0 0 {name=l247 lab=mirror}
+C {lab_pin.sym} 620 1710 0 0 {name=l248 lab=vss}
+C {lab_pin.sym} 580 1680 0 0 {name=l249 lab=mirror}
+C {lab_pin.sym} 620 1680 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1680 0 0 {name=MN19B W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1650 0 0 {name=l251 lab=compared}
+C {lab_pin.sym} 820 1710 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 780 1680 0 0 {name=l253 lab=mirror}
+C {lab_pin.sym} 820 1680 0 0 {name=l254 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1680 0 0 {name=MN19R W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1650 0 0 {name=l255 lab=compared}
+C {lab_pin.sym} 1020 1710 0 0 {name=l256 lab=vss}
+C {lab_pin.sym} 980 1680 0 0 {name=l257 lab=ph1}
+C {lab_pin.sym} 1020 1680 0 0 {name=l258 lab=vss}
+T {clears the first stage while ph1 is closed} 1000 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MN20 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1650 0 0 {name=l259 lab=tripped_b}
+C {lab_pin.sym} 1220 1710 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 1180 1680 0 0 {name=l261 lab=compared}
+C {lab_pin.sym} 1220 1680 0 0 {name=l262 lab=vss}
+T {small gate keeps the first stage fast} 1200 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1680 0 0 {name=MP20 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1650 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 1420 1710 0 0 {name=l264 lab=tripped_b}
+C {lab_pin.sym} 1380 1680 0 0 {name=l265 lab=vbp}
+C {lab_pin.sym} 1420 1680 0 0 {name=l266 lab=vdd}
+T {50 nA pull-up} 1400 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1680 0 0 {name=MP20R W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1650 0 0 {name=l267 lab=vdd}
+C {lab_pin.sym} 1620 1710 0 0 {name=l268 lab=tripped_b}
+C {lab_pin.sym} 1580 1680 0 0 {name=l269 lab=ph1_b}
+C {lab_pin.sym} 1620 1680 0 0 {name=l270 lab=vdd}
+T {rearms while ph1 is closed} 1600 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1680 0 0 {name=MP21A W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1650 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 1820 1710 0 0 {name=l272 lab=tripped_stack}
+C {lab_pin.sym} 1780 1680 0 0 {name=l273 lab=ph1}
+C {lab_pin.sym} 1820 1680 0 0 {name=l274 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1680 0 0 {name=MP21B W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1650 0 0 {name=l275 lab=tripped_stack}
+C {lab_pin.sym} 2020 1710 0 0 {name=l276 lab=tripped}
+C {lab_pin.sym} 1980 1680 0 0 {name=l277 lab=tripped_b}
+C {lab_pin.sym} 2020 1680 0 0 {name=l278 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1680 0 0 {name=MN21A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1650 0 0 {name=l279 lab=tripped}
+C {lab_pin.sym} 2220 1710 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 2180 1680 0 0 {name=l281 lab=ph1}
+C {lab_pin.sym} 2220 1680 0 0 {name=l282 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1680 0 0 {name=MN21B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1650 0 0 {name=l283 lab=tripped}
+C {lab_pin.sym} 2420 1710 0 0 {name=l284 lab=tripped_starve}
+C {lab_pin.sym} 2380 1680 0 0 {name=l285 lab=tripped_b}
+C {lab_pin.sym} 2420 1680 0 0 {name=l286 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1680 0 0 {name=MN21T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1650 0 0 {name=l287 lab=tripped_starve}
+C {lab_pin.sym} 2620 1710 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 2580 1680 0 0 {name=l289 lab=vbn}
+C {lab_pin.sym} 2620 1680 0 0 {name=l290 lab=vss}
+T {50 nA caps the crossbar on the slow edge} 2600 1725 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1680 0 0 {name=MN22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1650 0 0 {name=l291 lab=done_b}
+C {lab_pin.sym} 2820 1710 0 0 {name=l292 lab=vss}
+C {lab_pin.sym} 2780 1680 0 0 {name=l293 lab=tripped}
+C {lab_pin.sym} 2820 1680 0 0 {name=l294 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1680 0 0 {name=MP22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1650 0 0 {name=l295 lab=vdd}
+C {lab_pin.sym} 3020 1710 0 0 {name=l296 lab=done_b}
+C {lab_pin.sym} 2980 1680 0 0 {name=l297 lab=tripped}
+C {lab_pin.sym} 3020 1680 0 0 {name=l298 lab=vdd}
+T {precharge hold-off, 50 nA from vbp while ph1 is closed} 0 1830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MP23 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l299 lab=vdd}
+C {lab_pin.sym} 20 1950 0 0 {name=l300 lab=hold_source}
+C {lab_pin.sym} -20 1920 0 0 {name=l301 lab=vbp}
+C {lab_pin.sym} 20 1920 0 0 {name=l302 lab=vdd}
+T {one bias finger} 0 1965 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=MP24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1890 0 0 {name=l303 lab=hold_source}
+C {lab_pin.sym} 220 1950 0 0 {name=l304 lab=hold}
+C {lab_pin.sym} 180 1920 0 0 {name=l305 lab=ph1_b}
+C {lab_pin.sym} 220 1920 0 0 {name=l306 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1920 0 0 {name=MN24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1890 0 0 {name=l307 lab=hold}
+C {lab_pin.sym} 420 1950 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 380 1920 0 0 {name=l309 lab=ph1_b}
+C {lab_pin.sym} 420 1920 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1920 0 0 {name=C2 W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 1890 0 0 {name=l311 lab=hold}
+C {lab_pin.sym} 600 1950 0 0 {name=l312 lab=vss}
+T {sets the hold-off} 600 1965 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1920 0 0 {name=MN25A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1890 0 0 {name=l313 lab=ready_b}
+C {lab_pin.sym} 820 1950 0 0 {name=l314 lab=ready_stack}
+C {lab_pin.sym} 780 1920 0 0 {name=l315 lab=hold}
+C {lab_pin.sym} 820 1920 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1920 0 0 {name=MN25B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1890 0 0 {name=l317 lab=ready_stack}
+C {lab_pin.sym} 1020 1950 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 980 1920 0 0 {name=l319 lab=ph1}
+C {lab_pin.sym} 1020 1920 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1920 0 0 {name=MP25A W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1890 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 1220 1950 0 0 {name=l322 lab=ready_b}
+C {lab_pin.sym} 1180 1920 0 0 {name=l323 lab=ph1}
+C {lab_pin.sym} 1220 1920 0 0 {name=l324 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1920 0 0 {name=MP25B W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1890 0 0 {name=l325 lab=ready_starve}
+C {lab_pin.sym} 1420 1950 0 0 {name=l326 lab=ready_b}
+C {lab_pin.sym} 1380 1920 0 0 {name=l327 lab=hold}
+C {lab_pin.sym} 1420 1920 0 0 {name=l328 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1920 0 0 {name=MP25T W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1890 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 1620 1950 0 0 {name=l330 lab=ready_starve}
+C {lab_pin.sym} 1580 1920 0 0 {name=l331 lab=vbp}
+C {lab_pin.sym} 1620 1920 0 0 {name=l332 lab=vdd}
+T {50 nA caps the crossbar on the slow edge} 1600 1965 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1920 0 0 {name=MN26 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1890 0 0 {name=l333 lab=ready}
+C {lab_pin.sym} 1820 1950 0 0 {name=l334 lab=vss}
+C {lab_pin.sym} 1780 1920 0 0 {name=l335 lab=ready_b}
+C {lab_pin.sym} 1820 1920 0 0 {name=l336 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1920 0 0 {name=MP26 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1890 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 2020 1950 0 0 {name=l338 lab=ready}
+C {lab_pin.sym} 1980 1920 0 0 {name=l339 lab=ready_b}
+C {lab_pin.sym} 2020 1920 0 0 {name=l340 lab=vdd}

@@ -12,6 +12,30 @@ Start-up leak at fast and hot corners
 No model at the slow corner for a long narrow pfet
    A pfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss with "Pclm is not positive" in its model bin. The leak stack uses W = 0.5 um and L = 8 um devices instead.
 
+Integrator
+----------
+
+No headroom for a PMOS input pair
+   At 0.9 uA and 0.65 V of input, a pfet_01v8 pair needs 0.77 V to 0.9 V of gate-source voltage, which puts its tail at 1.49 V at tt and about 1.56 V at ss_cold against 1.62 V of supply. Its gm/Id also peaks near 20 /V. The pair is NMOS (about 26 /V), and its tail sits at 0.10 V during the dip at ss_cold.
+
+Mirror outputs at their saturation edge
+   The first cascode bias left the NMOS mirror outputs at 0.10 V with 0.075 V of saturation voltage. A longer bias stack (L = 8 um over 16 um) and wider cascodes (W = 8 um) give 0.15 V.
+
+Inductor-closed loop stalls a transient
+   The 1 GH inductor that closes the block bench's loop at DC stopped the transient with "timestep too small" in its first steps. The bench alters it to 1 kH for the transient only, which moves the 1 uA that it carries by under 1 pA.
+
+Shared bias in an open-loop copy
+   An open-loop copy of the OTA that shared bias and ``vref`` with the closed loop stopped the transient at the dump edge. It now has its own reference diodes and sources.
+
+Resistive class-AB drive
+   A 100 kOhm res_high_po drive of the cross mirrors raised Gm to 114.7 uS at the same current, but the phase margin fell to 39 degrees with Cp off, and the charge returned in a dip fell to 0.63 of Gm, because the R C at the mirror gates (about 15 ns) is slow against the dip. It was dropped.
+
+Input pair capacitance on the virtual ground
+   An input pair of W = 160 um and L = 1 um put about 1 pF of gate capacitance on ``iin`` and left 51.7 degrees of phase margin with Cp off. W = 80 um and L = 0.5 um gives 58 degrees, at the cost of a larger dip.
+
+Class-A compression
+   The class-A output returns only 0.55 to 0.64 of Gm times the dip's area during a packet, so the period-averaged virtual ground at 1 uA sits at -7.75 mV at tt in the function bench. This is open.
+
 Comparator
 ----------
 
@@ -41,3 +65,13 @@ Gap stretched by a long-channel load
 
 Resistor self-capacitance in the dump timer
    res_high_po of W = 0.35 um carries about 0.14 fF per um of its own capacitance to the substrate, against about 0.97 kOhm per um. A line of several MOhm therefore holds 0.3 pF to 1 pF of its own, whose charge costs C V f on every packet. A 2.8 MOhm line cost about 0.7 uA at 2 MHz, so the timer does not fit its 0.2 uA budget as drawn.
+   The dump is now timed by one 50 nA bias finger charging a MIM ramp capacitor against a static ``limit`` made by 100 nA through a res_high_po line matched to the bias resistor, so the time goes as R C and the line no longer swings.
+
+Timer comparator rearm fight
+   After a trip the first stage of the timer comparator stayed high while the rearm device pulled the gain stage up, and the two fought for tens of nanoseconds (0.69 uA in that group). An nfet gated by ``ph1`` now clears the first-stage output when ``ph1`` closes, and the group draws 0.16 uA.
+
+Crossbar current behind slow edges
+   The slow fall of the timer comparator output and of the gap nodes drove ordinary inverters, which drew crossbar current. Each is now a NOR with ``ph1`` or ``open_b``, with a 50 nA leg on the slow side.
+
+Hold-off spread and pairing at the slow corner
+   The hold-off trips an nfet threshold from a PTAT current, so it spreads 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold and 1 uA the next request then lands only about 70 ns after the hold-off ends, the intervals alternate between 576 ns and 606 ns, and the function bench finds no lock. At ff_hot the comparator's release can end after the hold-off. This is open.

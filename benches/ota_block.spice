@@ -6,11 +6,9 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 
-* bias references
-ibn vddb vbn dc 0.2u
-xrefn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4
-ibp vbp 0 dc 0.2u
-xrefp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+* bias cell with its threshold load
+xbias vddb 0 vbn vbp vth lenif_bias
+cvth vth 0 20f
 
 vref vref0 0 dc 0.65
 rref vref0 vref 100
@@ -35,10 +33,8 @@ rgate gate0 gate 1k
 * open-loop copy with its output held
 * It gets its own bias and inputs: sharing them with the closed loop stalls the
 * transient at the dump edge.
-ibn_open vdda vbn_open dc 0.2u
-xrefn_open vbn_open vbn_open 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4
-ibp_open vbp_open 0 dc 0.2u
-xrefp_open vbp_open vbp_open vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+xbias_open vdda 0 vbn_open vbp_open vth_open lenif_bias
+cvth_open vth_open 0 20f
 xopen vdda 0 vbn_open vbp_open vin vneg vout lenif_ota
 vin vin 0 dc 0.65 ac 1
 vneg vneg 0 dc 0.65
@@ -55,7 +51,7 @@ echo "vint_v = $&vint_v"
 
 ac dec 20 10 1g
 let gm = mag(i(vout))
-meas ac gm_low find gm at=100
+meas ac gm_low find gm at=100 > /dev/null
 let gm_us = gm_low * 1e6
 echo "gm_us = $&gm_us"
 set gm_value = $&gm_low
@@ -63,7 +59,7 @@ alter @vin[acmag] = 0
 alter @vout[acmag] = 1
 ac dec 20 10 1g
 let gout = mag(i(vout))
-meas ac gout_low find gout at=100
+meas ac gout_low find gout at=100 > /dev/null
 let gain_db = 20 * log10($gm_value / gout_low)
 echo "gain_db = $&gain_db"
 
@@ -84,14 +80,14 @@ let phase_off = 180 / pi * cph(loop_off)
 let phase_on = 180 / pi * cph(loop_on)
 let cross_off = 0
 let cross_on = 0
-meas ac cross_off when mag_off=1
-meas ac cross_on when mag_on=1
+meas ac cross_off when mag_off=1 > /dev/null
+meas ac cross_on when mag_on=1 > /dev/null
 if cross_off = 0 or cross_on = 0
   echo "no loop crossover"
   quit 1
 end
-meas ac lag_off find phase_off at=cross_off
-meas ac lag_on find phase_on at=cross_on
+meas ac lag_off find phase_off at=cross_off > /dev/null
+meas ac lag_on find phase_on at=cross_on > /dev/null
 let pm_off_deg = 180 + lag_off
 let pm_on_deg = 180 + lag_on
 echo "pm_off_deg = $&pm_off_deg"
@@ -100,6 +96,10 @@ echo "pm_on_deg = $&pm_on_deg"
 * The 1 GH inductor stalls the transient in its first steps, so it drops to 1 kH,
 * whose 1 uA moves by under 1 pA over the run. A print step under 1 ns also stalls it.
 alter lhold = 1e3
+
+* At reltol 1e-5 the transient stalls at ss_cold with a timestep too small at vbn
+* or at the held output, so it runs at 1e-4.
+option reltol=1e-4
 tran 1n 600n 0 0.5n
 let err = v(iin) - v(vref)
 let dip = 999
@@ -110,16 +110,16 @@ let dip_area = 999
 let vint_before = 999
 let vint_after = 999
 let cp_after = 999
-meas tran err_before find err at=99n
-meas tran vint_before find v(vint) at=99n
+meas tran err_before find err at=99n > /dev/null
+meas tran vint_before find v(vint) at=99n > /dev/null
 let shift = err - err_before
 let abserr = abs(shift)
-meas tran dip min shift from=100n to=350n
-meas tran tsettle when abserr=1m fall=last
-meas tran tailext min v(xint.xota.tail) from=100n to=350n
-meas tran dip_area integ shift from=100n to=590n
-meas tran vint_after find v(vint) at=590n
-meas tran cp_after find v(cp) at=590n
+meas tran dip min shift from=100n to=350n > /dev/null
+meas tran tsettle when abserr=1m fall=last > /dev/null
+meas tran tailext min v(xint.xota.tail) from=100n to=350n > /dev/null
+meas tran dip_area integ shift from=100n to=590n > /dev/null
+meas tran vint_after find v(vint) at=590n > /dev/null
+meas tran cp_after find v(cp) at=590n > /dev/null
 if dip > 1 or tsettle > 1 or tailext > 1 or err_before > 1 or dip_area > 1 or vint_after > 1.8 or cp_after > 1
   echo "a transient measure failed"
   quit 1

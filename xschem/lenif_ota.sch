@@ -125,3 +125,25 @@ C {lab_pin.sym} 1420 170 0 0 {name=l88 lab=pcas}
 C {lab_pin.sym} 1380 200 0 0 {name=l89 lab=vcp}
 C {lab_pin.sym} 1420 230 0 0 {name=l90 lab=vcp}
 C {lab_pin.sym} 1420 200 0 0 {name=l91 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M4c W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=l93 lab=dy}
+C {lab_pin.sym} 1820 -370 0 0 {name=l94 lab=by}
+C {lab_pin.sym} 1820 -400 0 0 {name=l95 lab=vdd}
+T {output boost, short L keeps dy light} 1860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M14b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 0 {name=l96 lab=by}
+C {lab_pin.sym} 1780 -200 0 0 {name=l97 lab=fx}
+C {lab_pin.sym} 1820 -170 0 0 {name=l98 lab=fy}
+C {lab_pin.sym} 1820 -200 0 0 {name=l99 lab=vdd}
+T {switch, short L so it opens early in a dip} 1860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=M3c W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l101 lab=dx}
+C {lab_pin.sym} 2220 -370 0 0 {name=l102 lab=bx}
+C {lab_pin.sym} 2220 -400 0 0 {name=l103 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M14a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 0 {name=l104 lab=bx}
+C {lab_pin.sym} 2180 -200 0 0 {name=l105 lab=fy}
+C {lab_pin.sym} 2220 -170 0 0 {name=l106 lab=fx}
+C {lab_pin.sym} 2220 -200 0 0 {name=l107 lab=vdd}

@@ -34,7 +34,16 @@ Input pair capacitance on the virtual ground
    An input pair of W = 160 um and L = 1 um put about 1 pF of gate capacitance on ``iin`` and left 51.7 degrees of phase margin with Cp off. W = 80 um and L = 0.5 um gives 58 degrees, at the cost of a larger dip.
 
 Class-A compression
-   The class-A output returns only 0.55 to 0.64 of Gm times the dip's area during a packet, so the period-averaged virtual ground at 1 uA sits at -7.75 mV at tt in the function bench. This is open.
+   The class-A output returned only 0.55 to 0.64 of Gm times the dip's area during a packet, and the period-averaged virtual ground sat at -7.8 mV at 1 uA at tt in the function bench. Two pfet copies of the cross mirrors, each switched in by the far folding node once that node collapses, now add sourcing current during a dip. The ratio became 1.05, 1.01 and 1.19 at tt, ss_cold and ff_hot, and the error at 1 uA +1.18, +0.16 and +3.08 mV, at no quiescent cost at tt.
+
+Boost copies at the mirror length
+   Boost copies of L = 1 um, the cross mirrors' own length, took 5 degrees of phase margin with Cp off through their gate load. Copies of L = 0.15 um cost under 0.4 degrees. A short copy of a long diode is no matched mirror, so the boost strength varies somewhat between corners.
+
+Late boost switch
+   A boost switch of W = 1 um and L = 0.5 um opened late at ss_cold, because the folding node takes about 50 ns to fall the 0.8 V that a slow pfet needs, and the error at 1 uA stayed at -4.55 mV. A switch of W = 2 um and L = 0.15 um opens earlier. A W = 4 um switch leaked at ff_hot and cost lock at ss_cold, so it was not kept.
+
+Block bench stall at the slow corner
+   With the real bias and the boost, the block bench's transient stopped at ss_cold with "timestep too small" at reltol 1e-5. The transient of that bench runs at reltol 1e-4.
 
 Comparator
 ----------

@@ -22,7 +22,7 @@ The input current flows into `iin`, the virtual ground of a folded-cascode OTA i
 | Cell | View | Contents |
 |---|---|---|
 | lenif_bias | xschem | Weak-inversion beta multiplier (K = 8, 360 kOhm of res_high_po, two 0.2 uA branches), start-up, threshold `vth` from two diodes at 64 nA |
-| lenif_ota | xschem | NMOS-input recycling folded cascode (split pair, K = 3 cross mirrors), class A |
+| lenif_ota | xschem | NMOS-input recycling folded cascode (split pair, K = 3 cross mirrors), sourcing side boosted in a dip by switched mirror copies |
 | lenif_cint | xschem | Cint of 8 pF from `iin` to `vint` and 1 pF from `vint` to `vss`, cap_mim_m3_1 |
 | lenif_packet | xschem | Cp of 1 pF, precharge switch, dump T-switch with its middle clamped to `vref`, dummy switches |
 | lenif_comp_pair | xschem | Comparator NMOS input pair in ABBA order with end dummies |
@@ -47,32 +47,52 @@ Leaf cells are in xschem/, the SPICE levels above them in spice/, and benches in
 
 ## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/lenif.toml` in a clean clone (the function bench), or by `signoff sim` of the named bench. The typical corner is tt, 1.8 V and 27 C, the slow corner ss_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and the fast corner ff_hot is ff, 1.98 V, 70 C with low resistors and capacitors.
+Every figure below comes from the schematic. Row figures are from `signoff run signoff/lenif.toml` in a clean clone, and the other figures from `signoff sim signoff/lenif.toml BENCH --corner CORNER` of the same commit. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | rate ratio 9.5 to 10.5 | 9.79 | tt | schematic, function bench | met |
-| function | rate ratio 9.5 to 10.5 | 9.79 at tt; no value at ss_cold | tt, ss_cold, ff_hot | schematic, function bench | open |
-| supply_current | at most 12 uA | 10.64 uA | tt | schematic, function bench | met |
-| linearity, linearity_mismatch, virtual_ground | 2 %, 2 %, 5 mV | not built | | | open |
-| supply_step | at most 0.3 % | not built | | | open |
-| decision | at least 4 correct bits | not built | | | open |
-| ota_phase_margin | at least 55 degrees | not built | | | open |
-| bias_startup | at most 20 us | not built | | | open |
-| model_agreement | at most 1 % | not built | | | open |
-| logic rows | | not built | | | open |
+| function_typical | rate ratio 9.5 to 10.5 | 9.855 | tt | schematic, function bench | met |
+| function | rate ratio 9.5 to 10.5 | 9.855, 9.832, 9.792 | tt, ss_cold, ff_hot | schematic, function bench | met |
+| supply_current | at most 12 uA | 11.56 uA | tt | schematic, function bench | met |
+| linearity, linearity_mismatch, virtual_ground | 2 %, 2 %, 5 mV | no bench yet | | | open |
+| supply_step | at most 0.3 % | no bench yet | | | open |
+| decision | at least 4 correct bits | no bench yet | | | open |
+| ota_phase_margin | at least 55 degrees | no bench yet | | | open |
+| bias_startup | at most 20 us | no bench yet | | | open |
+| model_agreement | at most 1 % | no model yet | | | open |
+| logic rows | | no bench or flow yet | | | open |
 
-At ss_cold the 1 uA plateau does not lock, because the phase generator's busy time on the real bias holds the rate at about 1.68 MHz. signoff/pending lists every open row with its reason.
+signoff/pending lists every open row with its reason.
 
-The function bench also prints, at tt: 192.0 kHz at 100 nA and 1879.8 kHz at 1 uA, a period-averaged virtual ground error of -1.04 mV at 100 nA and -7.75 mV at 1 uA, and 40 comparator trips for 40 packets at 1 uA.
+| Function bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rate at 100 nA, kHz | 200.35 | 174.53 | 226.61 |
+| Rate at 1 uA, kHz | 1974.4 | 1715.9 | 2219.0 |
+| Shortest over longest interval at 1 uA | 0.998 | 0.999 | 0.999 |
+| Comparator trips and packets at 1 uA | 42, 42 | 36, 36 | 48, 48 |
+| Period-averaged `v(iin) - vref` at 100 nA, mV | +0.30 | -0.03 | +0.42 |
+| Period-averaged `v(iin) - vref` at 1 uA, mV | +1.18 | +0.16 | +3.08 |
+| Supply current at 1 uA, uA | 11.56 | 8.76 | 16.89 |
+
+The rates follow the packet charge, which moves with the MIM corner (0.505 pC at tt, 0.570 pC at ss_cold and 0.444 pC at ff_hot in the phase block bench). The gain is reported and not bound.
+
+| Block bench figure at tt | Figure |
+|---|---|
+| Bias supply current, unit nfet copy, `vth` (bias_block) | 0.435 uA, 58.9 nA, 0.914 V |
+| OTA quiescent current, Gm, gain (ota_block) | 7.30 uA, 92.2 uS, 83.4 dB |
+| OTA dip at 1 uA, charge returned over Gm times the dip's area (ota_block) | -188 mV, 1.05 |
+| Comparator hysteresis, release and fire delays at 5 mV of overdrive, current (comp_block) | 5.50 mV, 164.7 ns, 163.6 ns, 0.96 uA |
+| Phase generator gap, dump, hold-off, busy time, packet charge (phase_block) | 27.4 ns, 191.8 ns, 109.2 ns, 355.5 ns, 0.505 pC |
+
+The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) is an estimate from the held-output Gm and output admittance, not a loop-gain measurement. The comparator's hysteresis spreads from 0.14 mV to 11.3 mV over twelve mismatch samples of its block bench, and the phase generator's hold-off spreads from 62 ns at ff_hot to 198 ns at ss_cold. Both are open and described in doc/design_notes.rst.
 
 ## CPU time
 
-| Bench | Simulated | Packets | Wall time on one thread |
+| Run | Simulated | Packets | CPU on one thread |
 |---|---|---|---|
-| function, tt | 125 us | about 60 | 55 s |
+| function bench, tt | 125 us | 61 | 63.4 s of analysis, about 1.04 s a packet |
 
-A whole `signoff run` in a clean clone took 57 s on eight cores.
+The figure is ngspice's "Total analysis time" from `rusage everything`, with reltol 1e-5 and a 20 ns maximum step. A whole `signoff run` in a clean clone, through `.ci/run`, took 76 s on eight cores.
 
 ## Commands
 

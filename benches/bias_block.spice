@@ -14,11 +14,11 @@ cvth vth vss 20f
 
 .control
 tran 50n 40u 0 50n
-meas tran supply avg i(vload) from=30u to=40u
-meas tran sink avg i(vcopy) from=30u to=40u
-meas tran source avg i(vsource) from=30u to=40u
-meas tran threshold avg v(vth) from=30u to=40u
-meas tran gate avg v(vbn) from=30u to=40u
+meas tran supply avg i(vload) from=30u to=40u > /dev/null
+meas tran sink avg i(vcopy) from=30u to=40u > /dev/null
+meas tran source avg i(vsource) from=30u to=40u > /dev/null
+meas tran threshold avg v(vth) from=30u to=40u > /dev/null
+meas tran gate avg v(vbn) from=30u to=40u > /dev/null
 if (supply = 0 | sink = 0 | source = 0 | threshold = 0 | gate = 0)
   echo "bias_block: a measure failed"
   quit 1

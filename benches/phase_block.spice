@@ -42,7 +42,8 @@ rusage everything
 run
 let level = v(half)[0]
 
-* a failed measure leaves its sentinel value
+* a failed measure leaves its sentinel value; measures write to /dev/null so that only
+* the named figures reach the log, and a failure is still reported
 let raw_recover = -1
 let raw_start = -1
 let raw_rise2 = -1
@@ -57,25 +58,25 @@ let raw_slow_start = -1
 let raw_slow_last = -1
 let raw_slow_supply = 1
 
-meas tran raw_recover when v(ph1)=level rise=1
+meas tran raw_recover when v(ph1)=level rise=1 > /dev/null
 
 * held request, one cycle from a ph1 fall after lock
-meas tran raw_start when v(ph1)=level fall=1 td=1.6u
-meas tran raw_rise2 when v(ph2)=level rise=1 td=$&raw_start
-meas tran raw_fall2 when v(ph2)=level fall=1 td=$&raw_rise2
-meas tran raw_rise1 when v(ph1)=level rise=1 td=$&raw_fall2
-meas tran raw_next when v(ph1)=level fall=1 td=$&raw_rise1
-meas tran raw_last when v(ph1)=level fall=4 td=$&raw_rise1
-meas tran raw_supply avg i(vdut) from=$&raw_start to=$&raw_last
-meas tran raw_delivered integ i(viin) from=$&raw_start to=$&raw_next
+meas tran raw_start when v(ph1)=level fall=1 td=1.6u > /dev/null
+meas tran raw_rise2 when v(ph2)=level rise=1 td=$&raw_start > /dev/null
+meas tran raw_fall2 when v(ph2)=level fall=1 td=$&raw_rise2 > /dev/null
+meas tran raw_rise1 when v(ph1)=level rise=1 td=$&raw_fall2 > /dev/null
+meas tran raw_next when v(ph1)=level fall=1 td=$&raw_rise1 > /dev/null
+meas tran raw_last when v(ph1)=level fall=4 td=$&raw_rise1 > /dev/null
+meas tran raw_supply avg i(vdut) from=$&raw_start to=$&raw_last > /dev/null
+meas tran raw_delivered integ i(viin) from=$&raw_start to=$&raw_next > /dev/null
 
 * single request at 5 us
-meas tran raw_single integ i(viin) from=4.8u to=6.4u
+meas tran raw_single integ i(viin) from=4.8u to=6.4u > /dev/null
 
 * 2 MHz requests, four whole periods
-meas tran raw_slow_start when v(ph1)=level fall=1 td=7.4u
-meas tran raw_slow_last when v(ph1)=level fall=5 td=7.4u
-meas tran raw_slow_supply avg i(vdut) from=$&raw_slow_start to=$&raw_slow_last
+meas tran raw_slow_start when v(ph1)=level fall=1 td=7.4u > /dev/null
+meas tran raw_slow_last when v(ph1)=level fall=5 td=7.4u > /dev/null
+meas tran raw_slow_supply avg i(vdut) from=$&raw_slow_start to=$&raw_slow_last > /dev/null
 
 if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 < 0 | raw_next < 0 | raw_last < 0 | raw_supply > 0 | raw_delivered > 0 | raw_single > 0 | raw_slow_start < 0 | raw_slow_last < 0 | raw_slow_supply > 0
   echo "phase_block: a measure failed"

@@ -82,5 +82,20 @@ Timer comparator rearm fight
 Crossbar current behind slow edges
    The slow fall of the timer comparator output and of the gap nodes drove ordinary inverters, which drew crossbar current. Each is now a NOR with ``ph1`` or ``open_b``, with a 50 nA leg on the slow side.
 
-Hold-off spread and pairing at the slow corner
-   The hold-off trips an nfet threshold from a PTAT current, so it spreads 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold and 1 uA the next request then lands only about 70 ns after the hold-off ends, the intervals alternate between 576 ns and 606 ns, and the function bench finds no lock. At ff_hot the comparator's release can end after the hold-off. This is open.
+Hold-off spread at the slow corner
+   The hold-off tripped an nfet threshold from a PTAT current, so it spread 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold the busy time was 516 ns against 440 ns, and at ff_hot the comparator's release could end after the hold-off. The hold-off now runs a second 50 nA ramp from the closing of ``ph1`` against the same ``limit`` as the dump, with the timer comparator's tail switched between the two pairs. It spreads like the dump (1.30 and 0.75 times tt), the busy time at ss_cold is 437 ns, and the release ends 6 ns before the hold-off at ff_hot.
+
+Bistable idle run latch
+   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. The latch's holding gate now also takes ``ph1_b``, so it holds only while ``ph1`` is open.
+
+Gap tails that do not shorten the gap
+   Four, six, ten and sixteen tail fingers gave gaps of 29.9, 27.4, 25.7 and 24.9 ns at tt, because the drain capacitance of the L = 2 um tail grows with its current. A small cascode (W = 0.42 um, L = 0.15 um, gate at ``vdd``) keeps that drain off the gap node and gives 18.7 ns with ten fingers. A shorter first gap does not shorten the busy time, because the dump timer starts when ``ph1`` opens.
+
+Hold ramp behind a series switch
+   The first hold ramp charged through a series switch whose drain sat at ``vdd`` while open and dumped its charge onto the ramp when it closed. The new ramp is reset by a shunt switch to ``vss``.
+
+Bias kick from the gap tails
+   The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. This is open.
+
+Dump length moves the rate
+   At tt, a dump 4% longer (187 ns to 194.5 ns) moved the 1 uA rate by -0.94% and the rate ratio from 9.908 to 9.810, in one pair of function bench runs. The budget allows under 0.1% for a dump 20% longer, so the integrator does not settle within the dump. This is open and bears on the linearity and supply-step rows.

@@ -51,9 +51,9 @@ Every figure below comes from the schematic. Row figures are from `signoff run s
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | rate ratio 9.5 to 10.5 | 9.855 | tt | schematic, function bench | met |
-| function | rate ratio 9.5 to 10.5 | 9.855, 9.832, 9.792 | tt, ss_cold, ff_hot | schematic, function bench | met |
-| supply_current | at most 12 uA | 11.56 uA | tt | schematic, function bench | met |
+| function_typical | rate ratio 9.5 to 10.5 | 9.810 | tt | schematic, function bench | met |
+| function | rate ratio 9.5 to 10.5 | 9.810, 9.876, 9.736 | tt, ss_cold, ff_hot | schematic, function bench | met |
+| supply_current | at most 12 uA | 11.53 uA | tt | schematic, function bench | met |
 | linearity, linearity_mismatch, virtual_ground | 2 %, 2 %, 5 mV | no bench yet | | | open |
 | supply_step | at most 0.3 % | no bench yet | | | open |
 | decision | at least 4 correct bits | no bench yet | | | open |
@@ -66,13 +66,13 @@ signoff/pending lists every open row with its reason.
 
 | Function bench figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rate at 100 nA, kHz | 200.35 | 174.53 | 226.61 |
-| Rate at 1 uA, kHz | 1974.4 | 1715.9 | 2219.0 |
-| Shortest over longest interval at 1 uA | 0.998 | 0.999 | 0.999 |
+| Rate at 100 nA, kHz | 201.54 | 174.00 | 229.23 |
+| Rate at 1 uA, kHz | 1977.0 | 1718.4 | 2231.6 |
+| Shortest over longest interval at 1 uA | 0.997 | 0.999 | 0.995 |
 | Comparator trips and packets at 1 uA | 42, 42 | 36, 36 | 48, 48 |
-| Period-averaged `v(iin) - vref` at 100 nA, mV | +0.30 | -0.03 | +0.42 |
-| Period-averaged `v(iin) - vref` at 1 uA, mV | +1.18 | +0.16 | +3.08 |
-| Supply current at 1 uA, uA | 11.56 | 8.76 | 16.89 |
+| Period-averaged `v(iin) - vref` at 100 nA, mV | +0.30 | -0.04 | +0.43 |
+| Period-averaged `v(iin) - vref` at 1 uA, mV | +1.24 | +0.18 | +3.17 |
+| Supply current at 1 uA, uA | 11.53 | 8.82 | 16.40 |
 
 The rates follow the packet charge, which moves with the MIM corner (0.505 pC at tt, 0.570 pC at ss_cold and 0.444 pC at ff_hot in the phase block bench). The gain is reported and not bound.
 
@@ -82,9 +82,9 @@ The rates follow the packet charge, which moves with the MIM corner (0.505 pC at
 | OTA quiescent current, Gm, gain (ota_block) | 7.30 uA, 92.2 uS, 83.4 dB |
 | OTA dip at 1 uA, charge returned over Gm times the dip's area (ota_block) | -188 mV, 1.05 |
 | Comparator hysteresis, release and fire delays at 5 mV of overdrive, current (comp_block) | 5.50 mV, 164.7 ns, 163.6 ns, 0.96 uA |
-| Phase generator gap, dump, hold-off, busy time, packet charge (phase_block) | 27.4 ns, 191.8 ns, 109.2 ns, 355.5 ns, 0.505 pC |
+| Phase generator gap, dump, hold-off, busy time, packet charge, current at 2 MHz (phase_block) | 18.7 ns, 194.5 ns, 107.4 ns, 339.8 ns, 0.505 pC, 1.13 uA |
 
-The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) is an estimate from the held-output Gm and output admittance, not a loop-gain measurement. The comparator's hysteresis spreads from 0.14 mV to 11.3 mV over twelve mismatch samples of its block bench, and the phase generator's hold-off spreads from 62 ns at ff_hot to 198 ns at ss_cold. Both are open and described in doc/design_notes.rst.
+The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) is an estimate from the held-output Gm and output admittance, not a loop-gain measurement. The comparator's hysteresis spreads from 0.14 mV to 11.3 mV over twelve mismatch samples of its block bench, and a dump 4% longer moved the 1 uA rate by -0.94% at tt, so the integrator does not settle within the dump. Both are open and described in doc/design_notes.rst.
 
 ## CPU time
 

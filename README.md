@@ -90,9 +90,9 @@ The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) 
 
 | Run | Simulated | Packets | CPU on one thread |
 |---|---|---|---|
-| function bench, tt | 125 us | 61 | 63.4 s of analysis, about 1.04 s a packet |
+| function bench, tt | 125 us | 64 | 78.4 s of analysis, about 1.2 s a packet |
 
-The figure is ngspice's "Total analysis time" from `rusage everything`, with reltol 1e-5 and a 20 ns maximum step. A whole `signoff run` in a clean clone, through `.ci/run`, took 76 s on eight cores.
+The figure is ngspice's "Total analysis time" from `rusage everything`, with reltol 1e-5 and a 20 ns maximum step. A whole `.ci/run` in a clean clone, with its `signoff run`, took 91 s on eight cores, against the 30 minutes that CI aims at.
 
 ## Commands
 

@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Serious
      - ``startup.settle_us`` is the larger of the two ramps, and is missing when either is
      - startup bench
-     - Not built yet; the bias started within 20 us of both ramps at the three corners in a side run
+     - Not built yet; a side run of the bias netlist with plain ngspice at the tt, ss and ff process corners reached its final current within 20 us of both ramps
    * - R12
      - A comparator fast enough for 80 ns needs 1.84 uA
      - Serious

@@ -14,13 +14,25 @@ cvth vth vss 20f
 
 .control
 tran 50n 40u 0 50n
+
+* a failed measure leaves its sentinel, and an average over a window outside the run reads 0
+let missing = 1e99
+let supply = missing
+let sink = missing
+let source = missing
+let threshold = missing
+let gate = missing
 meas tran supply avg i(vload) from=30u to=40u > /dev/null
 meas tran sink avg i(vcopy) from=30u to=40u > /dev/null
 meas tran source avg i(vsource) from=30u to=40u > /dev/null
 meas tran threshold avg v(vth) from=30u to=40u > /dev/null
 meas tran gate avg v(vbn) from=30u to=40u > /dev/null
-if (supply = 0 | sink = 0 | source = 0 | threshold = 0 | gate = 0)
+if supply = missing or sink = missing or source = missing or threshold = missing or gate = missing
   echo "bias_block: a measure failed"
+  quit 1
+end
+if supply = 0 or sink = 0 or source = 0 or threshold = 0 or gate = 0
+  echo "bias_block: a measure averaged nothing"
   quit 1
 end
 let idd = supply * 1e6

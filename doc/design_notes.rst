@@ -3,14 +3,16 @@ Design notes
 
 Each entry is a failure met while designing a block, with its cause and the fix that was kept.
 
+Figures come from the block bench of the block concerned, or from the function bench, run by ``signoff sim`` on the schematic at the named corner, except where an entry names a side run.
+
 Bias
 ----
 
 Start-up leak at fast and hot corners
-   The start-up leak stack of two pfet_01v8 devices (W = 0.5 um, L = 8 um), gated by ``vth``, carried 110 nA at ff, 70 C and 1.98 V, because ``vth`` falls to 0.8 V there. The 100 nA sense device lost to it, and the kick device stayed half on. A third leak device and a 200 nA sense fixed it, and the leak is now 78 nA at that corner and 1.4 nA at tt.
+   In side runs of the bias netlist with plain ngspice at the kit's process corners, the start-up leak stack of two pfet_01v8 devices (W = 0.5 um, L = 8 um), gated by ``vth``, carried 110 nA at ff, 70 C and 1.98 V, because ``vth`` falls to 0.8 V there. The 100 nA sense device lost to it, and the kick device stayed half on. A third leak device and a 200 nA sense fixed it, and the leak is now 78 nA at that corner and 1.4 nA at tt.
 
 No model at the slow corner for a long narrow pfet
-   A pfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss with "Pclm is not positive" in its model bin. The leak stack uses W = 0.5 um and L = 8 um devices instead.
+   In the same side runs, a pfet_01v8 of W = 0.42 um and L = 20 um stopped ngspice at ss with "Pclm is not positive" in its model bin. The leak stack uses W = 0.5 um and L = 8 um devices instead.
 
 Integrator
 ----------

@@ -84,7 +84,7 @@ The rates follow the packet charge, which moves with the MIM corner (0.505 pC at
 | Comparator hysteresis, release and fire delays at 5 mV of overdrive, current (comp_block) | 5.50 mV, 164.7 ns, 163.6 ns, 0.96 uA |
 | Phase generator gap, dump, hold-off, busy time, packet charge, current at 2 MHz (phase_block) | 18.7 ns, 194.5 ns, 107.4 ns, 339.8 ns, 0.505 pC, 1.13 uA |
 
-The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) is an estimate from the held-output Gm and output admittance, not a loop-gain measurement. The comparator's hysteresis spreads from 0.14 mV to 11.3 mV over twelve mismatch samples of its block bench, and a dump 4% longer moved the 1 uA rate by -0.94% at tt, so the integrator does not settle within the dump. Both are open and described in doc/design_notes.rst.
+The OTA's phase margin in ota_block (57.9 degrees with Cp off, 68.5 with it on) is an estimate from the held-output Gm and output admittance, not a loop-gain measurement. In side runs on the schematic, the comparator's hysteresis spread from 0.14 mV to 11.3 mV over twelve mismatch samples (seeds 1 to 12) of its block bench at tt, and a dump 4% longer moved the 1 uA rate of the function bench by -0.94% at tt, so the integrator does not settle within the dump. Both are open and described in doc/design_notes.rst.
 
 ## CPU time
 

@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Moderate
      - Hysteresis of 5 mV to 6 mV, release stated at 5 mV of overdrive
      - comp_block, ``hysteresis_mv``
-     - 5.50, 5.70 and 5.45 mV at tt, ss_cold and ff_hot on nominal devices; mismatch samples spread from 0.14 mV to 11.3 mV, open
+     - 5.50, 5.70 and 5.45 mV at tt, ss_cold and ff_hot on nominal devices; twelve mismatch samples of comp_block in side runs spread from 0.14 mV to 11.3 mV, open
    * - R19
      - The rate saturates near 1.3 uA at ss_cold, not 1.6 uA
      - Minor

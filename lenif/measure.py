@@ -44,6 +44,12 @@ class Line:
 
 
 @dataclass
+class Dip:
+    minimum: float
+    recovery: float
+
+
+@dataclass
 class SupplyStep:
     step_time: float
     rate_before: float
@@ -233,12 +239,37 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def supply_step(time, vdd, edges, periods_after=4, intervals=MIN_INTERVALS):
-    initial, final = float(vdd[0]), float(vdd[-1])
+def packet_dip(time, error, edges, tolerance=1e-3, tail=0.2, guard=0.05):
+    """Deepest point of the error in the last whole interval, and the time from its
+    first edge until the error stays within tolerance of its level before the next packet."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} pulse edges, a whole interval needs 2")
+    start, stop = float(edges[-2]), float(edges[-1])
+
+    # the next dump begins a little before its pulse edge crosses vdd/2
+    end = stop - guard * (stop - start)
+    inside = (time >= start) & (time < end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"too few samples between {start:.6g} s and {stop:.6g} s")
+    times, values = time[inside], error[inside]
+
+    level = float(np.median(values[times >= end - tail * (stop - start)]))
+    outside = np.nonzero(np.abs(values - level) > tolerance)[0]
+    if not len(outside):
+        return Dip(float(values.min()), 0.0)
+    last = outside[-1]
+    if last + 1 == len(values):
+        raise MeasureError(f"the error is still {tolerance:g} from its level when the next packet starts")
+    return Dip(float(values.min()), float(times[last + 1] - start))
+
+
+def supply_step(time, stepped, edges, periods_after=4, intervals=MIN_INTERVALS):
+    """Rates before and after the step of the stepped supply or reference."""
+    initial, final = float(stepped[0]), float(stepped[-1])
     if abs(final - initial) < 1e-3:
-        raise MeasureError(f"vdd does not step ({initial:.4g} V to {final:.4g} V)")
+        raise MeasureError(f"the stepped input does not step ({initial:.4g} V to {final:.4g} V)")
     direction = 1.0 if final > initial else -1.0
-    crossings = rising_edges(time, direction * (vdd - 0.5 * (initial + final)), 0.0)
+    crossings = rising_edges(time, direction * (stepped - 0.5 * (initial + final)), 0.0)
     step_time = float(crossings[0])
 
     before = edges[edges < step_time]

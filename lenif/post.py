@@ -91,32 +91,69 @@ def function(folder, figures):
         figures.put(f"vg_{label}_mv", virtual_ground_mv(table, rates[label]))
 
 
+def decade_points(folder, stem, labels, names, figures):
+    """Each point is its own transient, in STEM_LABEL.txt, with one plateau at LABEL."""
+    tables, rates = {}, {}
+    for label in labels:
+        table = transient(folder, f"{stem}_{label}", names)
+        rates.update(rate_plateaus(table, [label], figures))
+        tables[label] = table
+    return tables, rates
+
+
+def dip_figures(table, rate, figures):
+    edges = measure.rising_edges(table["time"], table["pulse"], table["vdd"] / 2)
+    window = edges[(edges >= rate.first) & (edges <= rate.last)]
+    dip = measure.packet_dip(table["time"], table["iin"] - table["vref"], window)
+    figures.put("dip_min_mv", dip.minimum * 1e3)
+    figures.put("dip_return_ns", dip.recovery * 1e9)
+
+
+def pairing_figures(tables, rates, figures):
+    ratios, unpaired = [], 0
+    for label, rate in rates.items():
+        table = tables[label]
+        level = table["vdd"] / 2
+        fire = measure.rising_edges(table["time"], table["fire"], level)
+        pulse = measure.rising_edges(table["time"], table["pulse"], level)
+        unpaired += abs(
+            measure.count_between(fire, rate.first, rate.last) - measure.count_between(pulse, rate.first, rate.last))
+        ratios.append(rate.interval_ratio)
+    figures.put("interval_ratio_pct", 100 * min(ratios))
+    figures.put("unpaired_trips", unpaired)
+
+
 def linearity(folder, figures):
     names = ["time", "iset", "pulse", "fire", "iin", "vref", "vdd"]
-    table = transient(folder, "linearity", names)
-    rates = rate_plateaus(table, ["1n", "10n", "100n", "1u"], figures)
+    tables, rates = decade_points(folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     error = measure.worst(list(residuals.values()))
     figures.put("error_pct", abs(error))
+    pairing_figures(tables, rates, figures)
     figures.put("error_signed_pct", error)
-    ground = measure.worst([virtual_ground_mv(table, rate) for rate in rates.values()])
+
+    grounds = {label: virtual_ground_mv(tables[label], rate) for label, rate in rates.items()}
+    for label, ground in grounds.items():
+        figures.put(f"vg_{label}_mv", ground)
+    ground = measure.worst(list(grounds.values()))
     figures.put("vg_error_mv", abs(ground))
     figures.put("vg_error_signed_mv", ground)
+    dip_figures(tables["1u"], rates["1u"], figures)
 
 
 def range_(folder, figures):
-    table = transient(folder, "range", ["time", "iset", "pulse", "fire", "vdd"])
-    rates = rate_plateaus(table, ["300p", "1n", "10n", "100n", "1u"], figures)
+    names = ["time", "iset", "pulse", "fire", "vdd"]
+    _, rates = decade_points(folder, "range", ["300p", "1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     figures.put("error_pct", abs(float(residuals["300p"])))
     figures.put("error_signed_pct", float(residuals["300p"]))
 
 
 def supply(folder, figures):
-    table = transient(folder, "supply", ["time", "iset", "pulse", "vdd"])
+    table = transient(folder, "supply", ["time", "iset", "pulse", "vdd", "step"])
     time = table["time"]
     edges = measure.rising_edges(time, table["pulse"], table["vdd"] / 2)
-    step = measure.supply_step(time, table["vdd"], edges)
+    step = measure.supply_step(time, table["step"], edges)
 
     # both rate windows must sit on one steady input
     steady = [

@@ -243,6 +243,47 @@ def supply_record(change, step_up=True, count=40, step_at=100e-6, change_after=2
     vdd_values = np.array([before, before, after, after])
     return np.array(edges), vdd_time, vdd_values
 
+# virtual ground dip in one packet
+
+def dip_record(depth, recover, level=10e-3, start=1e-6, period=500e-9):
+    """A dip of depth below zero at start, back at level after recover, sampled every ns."""
+    time = np.arange(0, start + 2 * period, 1e-9)
+    error = np.full(len(time), level)
+    for edge in (start, start + period):
+        after = (time >= edge) & (time < edge + recover)
+        share = (time[after] - edge) / recover
+        error[after] = depth + (level - depth) * share
+    edges = np.array([start - period, start, start + period])
+    return time, error, edges
+
+
+def test_dip_depth_and_return():
+    time, error, edges = dip_record(-0.19, 120e-9)
+    dip = measure.packet_dip(time, error, edges[:2] + 500e-9)
+    assert dip.minimum == pytest.approx(-0.19, abs=1e-3)
+    assert dip.recovery == pytest.approx(120e-9 * (1 - 1e-3 / 0.2), abs=2e-9)
+
+
+def test_dip_return_is_measured_from_its_own_level():
+    shallow = measure.packet_dip(*dip_record(-0.05, 200e-9, level=-20e-3)[:2], np.array([1e-6, 1.5e-6]))
+    deep = measure.packet_dip(*dip_record(-0.10, 200e-9, level=20e-3)[:2], np.array([1e-6, 1.5e-6]))
+    assert shallow.minimum == pytest.approx(-0.05, abs=1e-3)
+    assert deep.minimum == pytest.approx(-0.10, abs=1e-3)
+    assert shallow.recovery == pytest.approx(200e-9 * (1 - 1e-3 / 0.03), abs=2e-9)
+    assert deep.recovery == pytest.approx(200e-9 * (1 - 1e-3 / 0.12), abs=2e-9)
+
+
+def test_dip_never_back_fails():
+    time, error, _ = dip_record(-0.19, 600e-9)
+    with pytest.raises(MeasureError, match="still"):
+        measure.packet_dip(time, error, np.array([1e-6, 1.5e-6]))
+
+
+def test_dip_needs_whole_interval():
+    time, error, _ = dip_record(-0.19, 120e-9)
+    with pytest.raises(MeasureError, match="whole interval"):
+        measure.packet_dip(time, error, np.array([1e-6]))
+
 
 @pytest.mark.parametrize("step_up", [True, False])
 def test_supply_period_longer_reads_negative(step_up):

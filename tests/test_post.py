@@ -197,9 +197,10 @@ def polyfit_residuals(currents, rates):
 def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     currents = [1e-9, 10e-9, 100e-9, 1e-6]
     rates = linear_rates(currents, {1: 0.99})
-    columns = rate_record([
-        (current, rate, ground, 6e-6) for current, rate, ground in zip(currents, rates, grounds)])
-    write_table(tmp_path / "linearity.txt", columns)
+    for label, current, rate, ground in zip(["1n", "10n", "100n", "1u"], currents, rates, grounds):
+        columns = rate_record([(current, rate, ground, 6e-6)])
+        del columns["idd"]
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
     code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     values = dict(figures)
@@ -216,15 +217,44 @@ def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     assert values["intercept_khz"] > 0
     assert values["vg_error_signed_mv"] == pytest.approx(worst, abs=1e-4)
     assert values["vg_error_mv"] == pytest.approx(abs(worst), abs=1e-4)
+    assert values["vg_1n_mv"] == pytest.approx(1e3 * grounds[0], abs=1e-4)
+    assert values["dip_min_mv"] == pytest.approx(1e3 * grounds[3] - 1.8, abs=0.05)
+    assert values["unpaired_trips"] == 0
+    assert values["interval_ratio_pct"] == pytest.approx(100, abs=1e-3)
+
+
+def test_linearity_counts_a_trip_without_packet(tmp_path, monkeypatch, capsys):
+    for label, current in [("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6)]:
+        rate = 2e12 * current
+        start = 2e-6 + 0.3 / rate + sum(LOCK_STRETCH) / rate
+        extra = start + 4.5 / rate if label == "10n" else None
+        columns = rate_record([(current, rate, 0.0, 6e-6)], extra_trip=extra)
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
+    code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values = dict(figures)
+    assert values["trips_10n"] == values["packets_10n"] + 1
+    assert values["unpaired_trips"] == 1
+
+
+def test_linearity_missing_point_fails(tmp_path, monkeypatch, capsys):
+    for label, current in [("1n", 1e-9), ("10n", 10e-9), ("1u", 1e-6)]:
+        columns = rate_record([(current, 2e12 * current, 0.0, 6e-6)])
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
+    code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "linearity_100n.txt" in err
+    assert not any(name == "error_pct" for name, _ in figures)
 
 
 @pytest.mark.parametrize("planted, other", [(1.015, 1.02), (0.985, 0.98)])
 def test_range_reads_residual_at_300p(tmp_path, monkeypatch, capsys, planted, other):
     currents = [300e-12, 1e-9, 10e-9, 100e-9, 1e-6]
     rates = linear_rates(currents, {0: planted, 3: other})
-    columns = rate_record([(current, rate, 0.0, 6e-6) for current, rate in zip(currents, rates)])
-    del columns["iin"], columns["idd"]
-    write_table(tmp_path / "range.txt", columns)
+    for label, current, rate in zip(["300p", "1n", "10n", "100n", "1u"], currents, rates):
+        columns = rate_record([(current, rate, 0.0, 6e-6)])
+        del columns["iin"], columns["idd"]
+        write_table(tmp_path / f"range_{label}.txt", columns)
     code, figures, err = run("range", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     values = dict(figures)
@@ -239,8 +269,9 @@ def test_range_reads_residual_at_300p(tmp_path, monkeypatch, capsys, planted, ot
 
 # supply step
 
-@pytest.mark.parametrize("change, vstep", [(0.003, 0.1), (-0.003, 0.1), (0.003, -0.1)])
-def test_supply(tmp_path, monkeypatch, capsys, change, vstep):
+@pytest.mark.parametrize("change, vstep, reference", [
+    (0.003, 0.1, 0.0), (-0.003, 0.1, 0.0), (0.003, -0.1, 0.0), (-0.003, 0.0, 1.5e-3)])
+def test_supply(tmp_path, monkeypatch, capsys, change, vstep, reference):
     period, step_at = 5e-6, 100e-6
     edges = [3e-6]
     while len(edges) < 40:
@@ -256,6 +287,7 @@ def test_supply(tmp_path, monkeypatch, capsys, change, vstep):
         "pulse": on_grid(grid, points),
         "vdd": np.interp(grid, [step_at - 50e-9, step_at + 50e-9], [VDD, VDD + vstep]),
     }
+    columns["step"] = columns["vdd"] + 0.8 + np.interp(grid, [step_at - 50e-9, step_at + 50e-9], [0, reference])
     write_table(tmp_path / "supply.txt", columns)
     code, figures, err = run("supply", tmp_path, monkeypatch, capsys)
     assert code == 0, err

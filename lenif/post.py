@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lenif import measure
 from lenif.measure import MeasureError
 
@@ -44,6 +46,18 @@ def find_plateau(found, label):
     return matches[0]
 
 
+def trips(fire_edges, pulse_edges, rate):
+    """Trips whose nearest packet lies in the rate window.
+
+    A slow comparator edge can cross vdd/2 after the pulse that it started, so trips
+    are matched to packets by time rather than counted between the pulse edges."""
+    count = 0
+    for edge in fire_edges:
+        nearest = pulse_edges[np.argmin(np.abs(pulse_edges - edge))]
+        count += rate.first <= nearest < rate.last
+    return int(count)
+
+
 def rate_plateaus(table, labels, figures):
     time = table["time"]
     level = table["vdd"] / 2
@@ -58,7 +72,7 @@ def rate_plateaus(table, labels, figures):
         figures.put(f"rate_{label}_khz", rate.rate / 1e3)
         figures.put(f"lock_us_{label}", rate.lock_time * 1e6)
         figures.put(f"interval_ratio_{label}", rate.interval_ratio)
-        figures.put(f"trips_{label}", measure.count_between(fire_edges, rate.first, rate.last))
+        figures.put(f"trips_{label}", trips(fire_edges, pulse_edges, rate))
         figures.put(f"packets_{label}", measure.count_between(pulse_edges, rate.first, rate.last))
         rates[label] = rate
     return rates
@@ -117,7 +131,7 @@ def pairing_figures(tables, rates, figures):
         fire = measure.rising_edges(table["time"], table["fire"], level)
         pulse = measure.rising_edges(table["time"], table["pulse"], level)
         unpaired += abs(
-            measure.count_between(fire, rate.first, rate.last) - measure.count_between(pulse, rate.first, rate.last))
+            trips(fire, pulse, rate) - measure.count_between(pulse, rate.first, rate.last))
         ratios.append(rate.interval_ratio)
     figures.put("interval_ratio_pct", 100 * min(ratios))
     figures.put("unpaired_trips", unpaired)

@@ -30,7 +30,7 @@ def on_grid(grid, points):
     return np.interp(grid, times, values)
 
 
-def rate_record(plateaus, extra_trip=None):
+def rate_record(plateaus, extra_trip=None, late_last=False):
     """Plateaus as (current, rate, vg, idd); rate None leaves a plateau with two packets only."""
     iset, pulse, fire, iin, idd = {0.0: 0.0}, {0.0: 0.0}, {0.0: 0.0}, {0.0: VREF}, {0.0: 5e-6}
     now, previous = 1e-6, 0.0
@@ -48,8 +48,10 @@ def rate_record(plateaus, extra_trip=None):
         iin[start] = VREF + vg
         idd[start] = supply
         for edge in edges:
+            fire_lag = 20e-9 if late_last and edge == edges[-1] else -30e-9
             pulse.update({edge - 1e-9: 0.0, edge + 1e-9: VDD, edge + 100e-9: VDD, edge + 102e-9: 0.0})
-            fire.update({edge - 31e-9: 0.0, edge - 29e-9: VDD, edge + 30e-9: VDD, edge + 32e-9: 0.0})
+            fire.update({edge + fire_lag - 1e-9: 0.0, edge + fire_lag + 1e-9: VDD,
+                         edge + fire_lag + 60e-9: VDD, edge + fire_lag + 62e-9: 0.0})
 
             # sawtooth ripple with zero mean over every interval
             iin.update({edge - 1e-9: VREF + vg - 2e-3, edge: VREF + vg + 2e-3})
@@ -221,6 +223,17 @@ def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     assert values["dip_min_mv"] == pytest.approx(1e3 * grounds[3] - 1.8, abs=0.05)
     assert values["unpaired_trips"] == 0
     assert values["interval_ratio_pct"] == pytest.approx(100, abs=1e-3)
+
+
+def test_linearity_pairs_a_trip_that_lags_its_packet(tmp_path, monkeypatch, capsys):
+    for label, current in [("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6)]:
+        columns = rate_record([(current, 2e12 * current, 0.0, 6e-6)], late_last=label == "1n")
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
+    code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values = dict(figures)
+    assert values["trips_1n"] == values["packets_1n"] == STEADY
+    assert values["unpaired_trips"] == 0
 
 
 def test_linearity_counts_a_trip_without_packet(tmp_path, monkeypatch, capsys):

@@ -67,10 +67,10 @@ C {lab_pin.sym} 1780 0 0 0 {name=l39 lab=run}
 C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN3C W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l41 lab=run_b_hold}
-C {lab_pin.sym} 2020 30 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 2020 30 0 0 {name=l42 lab=run_b_armed}
 C {lab_pin.sym} 1980 0 0 0 {name=l43 lab=ph1_b}
 C {lab_pin.sym} 2020 0 0 0 {name=l44 lab=vss}
-T {holds run only while ph1 is open, so the idle latch is not bistable} 2000 45 0 0 0.12 0.12 {}
+T {holds run only while ph1 is open} 2000 45 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP3A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2220 30 0 0 {name=l46 lab=run_b}
@@ -86,6 +86,17 @@ C {lab_pin.sym} 2620 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2620 30 0 0 {name=l54 lab=run_b}
 C {lab_pin.sym} 2580 0 0 0 {name=l55 lab=ph1_b}
 C {lab_pin.sym} 2620 0 0 0 {name=l56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN3D W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l385 lab=run_b_armed}
+C {lab_pin.sym} 2820 30 0 0 {name=l386 lab=vss}
+C {lab_pin.sym} 2780 0 0 0 {name=l387 lab=armed}
+C {lab_pin.sym} 2820 0 0 0 {name=l388 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP3D W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l389 lab=vdd}
+C {lab_pin.sym} 3020 30 0 0 {name=l390 lab=run_b}
+C {lab_pin.sym} 2980 0 0 0 {name=l391 lab=armed}
+C {lab_pin.sym} 3020 0 0 0 {name=l392 lab=vdd}
+T {a charged spent node holds run_b high between packets, so the idle state is the only one} 2800 45 0 0 0.12 0.12 {}
 T {non-overlap, each phase waits for the other to open} 0 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN4A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l57 lab=open1}
@@ -534,3 +545,48 @@ C {lab_pin.sym} 620 2610 0 0 {name=l381 lab=ready}
 C {lab_pin.sym} 620 2670 0 0 {name=l382 lab=vss}
 C {lab_pin.sym} 580 2640 0 0 {name=l383 lab=ph1_b}
 C {lab_pin.sym} 620 2640 0 0 {name=l384 lab=vss}
+T {idle memory, spent stays charged from the trip to the next request} 0 2790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MP28 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 20 2910 0 0 {name=l394 lab=spent}
+C {lab_pin.sym} -20 2880 0 0 {name=l395 lab=done_b}
+C {lab_pin.sym} 20 2880 0 0 {name=l396 lab=vdd}
+T {charges spent once tripped} 0 2925 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2880 0 0 {name=MN29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2850 0 0 {name=l397 lab=armed}
+C {lab_pin.sym} 220 2910 0 0 {name=l398 lab=vss}
+C {lab_pin.sym} 180 2880 0 0 {name=l399 lab=spent}
+C {lab_pin.sym} 220 2880 0 0 {name=l400 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2880 0 0 {name=MP29 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2850 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 420 2910 0 0 {name=l402 lab=armed}
+C {lab_pin.sym} 380 2880 0 0 {name=l403 lab=spent}
+C {lab_pin.sym} 420 2880 0 0 {name=l404 lab=vdd}
+T {armed while spent is empty} 200 2925 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2880 0 0 {name=MN30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2850 0 0 {name=l405 lab=set}
+C {lab_pin.sym} 620 2910 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 580 2880 0 0 {name=l407 lab=set_b}
+C {lab_pin.sym} 620 2880 0 0 {name=l408 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2880 0 0 {name=MP30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2850 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 820 2910 0 0 {name=l410 lab=set}
+C {lab_pin.sym} 780 2880 0 0 {name=l411 lab=set_b}
+C {lab_pin.sym} 820 2880 0 0 {name=l412 lab=vdd}
+T {drives the spent reset} 600 2925 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2880 0 0 {name=MN31 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2850 0 0 {name=l413 lab=spent}
+C {lab_pin.sym} 1020 2910 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 980 2880 0 0 {name=l415 lab=set}
+C {lab_pin.sym} 1020 2880 0 0 {name=l416 lab=vss}
+T {only a request empties spent, it must arm run_b before ph1 opens} 1000 2925 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2880 0 0 {name=MP31 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2850 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 1220 2910 0 0 {name=l418 lab=spent}
+C {lab_pin.sym} 1180 2880 0 0 {name=l419 lab=armed}
+C {lab_pin.sym} 1220 2880 0 0 {name=l420 lab=vdd}
+T {weak keeper against leakage through long idle} 1200 2925 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2880 0 0 {name=C3 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 2850 0 0 {name=l421 lab=spent}
+C {lab_pin.sym} 1400 2910 0 0 {name=l422 lab=vss}
+T {only request or trip move spent, never the run loop} 1400 2925 0 0 0.12 0.12 {}

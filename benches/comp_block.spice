@@ -3,6 +3,8 @@ lenif comparator block
 .include spice/lenif_comp.spice
 
 .param sweep = 1
+.param low_end = 0.86
+.param span = 0.08
 .param trip_low = 0.895
 .param trip_high = 0.9
 
@@ -22,11 +24,12 @@ cth vth 0 50f
 
 * vint from the integrator output with its load
 * The step source adds to the triangle, and each run zeroes the other by sweep.
-vtriangle drive_triangle 0 pwl(0 0.88 10u 0.88 210u {0.88 + 0.04 * sweep} 410u 0.88)
-vsteps drive drive_triangle pwl(0 0 2u {(1 - sweep) * (trip_low + 1m - 0.88)}
-+ 6u {(1 - sweep) * (trip_low + 1m - 0.88)} 6.002u {(1 - sweep) * (trip_high + 5m - 0.88)}
-+ 12u {(1 - sweep) * (trip_high + 5m - 0.88)} 14u {(1 - sweep) * (trip_high - 1m - 0.88)}
-+ 18u {(1 - sweep) * (trip_high - 1m - 0.88)} 18.002u {(1 - sweep) * (trip_low - 5m - 0.88)})
+* The triangle spans 40 mV either side of vth, as the input pair's offset reaches 20 mV under mismatch.
+vtriangle drive_triangle 0 pwl(0 {low_end} 10u {low_end} 210u {low_end + span * sweep} 410u {low_end})
+vsteps drive drive_triangle pwl(0 0 2u {(1 - sweep) * (trip_low + 1m - low_end)}
++ 6u {(1 - sweep) * (trip_low + 1m - low_end)} 6.002u {(1 - sweep) * (trip_high + 5m - low_end)}
++ 12u {(1 - sweep) * (trip_high + 5m - low_end)} 14u {(1 - sweep) * (trip_high - 1m - low_end)}
++ 18u {(1 - sweep) * (trip_high - 1m - low_end)} 18.002u {(1 - sweep) * (trip_low - 5m - low_end)})
 rint drive vint 10k
 cint vint 0 1p
 

@@ -11,7 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all build sim test pytest signoff pending clean
 all: build
 
-build: $(NETLISTS)
+build: $(NETLISTS) cosim
+
+include benches/cosim.mk
 
 # xschem crashes without a HOME holding .xschem, and shares undo files between jobs otherwise
 build/xschem/%.spice: xschem/%.sch

@@ -17,13 +17,13 @@ from lenif import measure
 from lenif.measure import MeasureError
 
 WINDOW = 500
-RESET_HOLD = 20e-6
 RAMP = 1e-6
 BITS = 16
 
-# one window of each kind, in this order, and the input during each as a share of I
-WINDOWS = ("lock", "ref", "up", "down")
-SHARE = {"lock": 1.0, "ref": 1.0, "up": 1.04, "down": 1.04 * 0.96}
+# one window of each kind, in this order, and the input during each as a share of I;
+# the reference decision is the first after reset and has no previous window
+WINDOWS = ("ref", "up", "down")
+SHARE = {"ref": 1.0, "up": 1.04, "down": 1.04 * 0.96}
 EXPECTED_RISE = {"up": 1, "down": 0}
 
 # a digital output read further than this share of vdd from its rail is garbled
@@ -32,6 +32,11 @@ RAIL_MARGIN = 0.1
 TEMPLATE = Path(__file__).with_name("decide_half.sp")
 RECORD = "record.txt"
 SIGNALS = ["valid", "rise"] + [f"count{bit}" for bit in range(BITS)]
+
+# d_cosim cannot take Icarus back when ngspice rejects a step, and says so; a
+# reversal much shorter than a clk edge only moves an input edge by as much
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim")
+MAX_REVERSAL = 1e-9
 
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|"
@@ -47,12 +52,18 @@ class Half:
     current: float
     clock: float
     edge: float
+    lock: float
+    max_step: float
 
 
+# reset is held until the loop has run a few packets from its .ic
 HALVES = (
-    Half("10n", 10e-9, 100e3, 20e-9),
-    Half("1u", 1e-6, 10e6, 2e-9),
+    Half("10n", 10e-9, 100e3, 20e-9, 200e-6, 250e-9),
+    Half("1u", 1e-6, 10e6, 2e-9, 5e-6, 20e-9),
 )
+
+# DECIDE_STEP_SCALE scales every half's maximum step, to check the counts at a finer step
+STEP_SCALE = "DECIDE_STEP_SCALE"
 
 
 @dataclass(frozen=True)
@@ -63,7 +74,7 @@ class Schedule:
 
     @classmethod
     def of(cls, half):
-        return cls(1 / half.clock, math.ceil(round(RESET_HOLD * half.clock, 6)))
+        return cls(1 / half.clock, math.ceil(round(half.lock * half.clock, 6)))
 
     def edge(self, number):
         return number * self.period
@@ -96,6 +107,7 @@ class Decision:
 class Result:
     counts: dict
     rises: dict
+    reversals: tuple = ()
 
     @property
     def correct(self):
@@ -103,11 +115,15 @@ class Result:
 
 
 def current_points(half, schedule):
-    points = [(0.0, 0.0), (RAMP, half.current)]
-    for window in range(2, len(WINDOWS)):
-        start = schedule.boundary(window)
-        points.append((start, half.current * SHARE[WINDOWS[window - 1]]))
-        points.append((start + RAMP, half.current * SHARE[WINDOWS[window]]))
+    """Ramps centred on the window boundaries, so each window gets half of each ramp."""
+    points = [(0.0, 0.0), (RAMP, half.current * SHARE[WINDOWS[0]])]
+    for window in range(1, len(WINDOWS)):
+        middle = schedule.boundary(window)
+        points.append((middle - RAMP / 2, half.current * SHARE[WINDOWS[window - 1]]))
+        points.append((middle + RAMP / 2, half.current * SHARE[WINDOWS[window]]))
+
+    # a B source's pwl() extends its last segment past the last point, so end on a flat one
+    points.append((schedule.stop + schedule.period, points[-1][1]))
     return points
 
 
@@ -126,6 +142,8 @@ def pairs(points):
 
 def deck(half, settings):
     schedule = Schedule.of(half)
+    if not (RAMP < schedule.boundary(0) and schedule.boundary(1) - schedule.boundary(0) > 2 * RAMP):
+        raise MeasureError(f"{half.label} half: the current ramps overlap each other")
     vdd = settings["vdd"]
     period = schedule.period
     window_pins = ["vdd" if WINDOW >> bit & 1 else "vss" for bit in reversed(range(BITS))]
@@ -152,7 +170,8 @@ def deck(half, settings):
         "count_bits": " ".join(f"count{bit}_d" for bit in reversed(range(BITS))),
         "count_nodes": " ".join(f"count{bit}" for bit in reversed(range(BITS))),
         "vvp": settings["vvp"],
-        "step": f"{period / 20:g}",
+        "step": f"{settings['step_scale'] * half.max_step / 2:g}",
+        "max_step": f"{settings['step_scale'] * half.max_step:g}",
         "stop": f"{schedule.stop:.12g}",
         "record": RECORD,
     }
@@ -188,7 +207,14 @@ def settings_from_environment(root):
     vvp = root / "build/cosim/lenif_counter.vvp"
     source = root / "rtl/lenif_counter.sv"
     if not vvp.is_file() or vvp.stat().st_mtime < source.stat().st_mtime:
-        raise MeasureError(f"{vvp} is missing or older than {source}; run make cosim")
+        raise MeasureError(f"{vvp} is missing or older than {source}; run make build")
+
+    try:
+        step_scale = float(os.environ.get(STEP_SCALE, "1"))
+    except ValueError:
+        raise MeasureError(f"{STEP_SCALE} is not a number: {os.environ[STEP_SCALE]!r}")
+    if not 0 < step_scale <= 1:
+        raise MeasureError(f"{STEP_SCALE} must lie in (0, 1], not {step_scale:g}")
 
     return {
         "root": root,
@@ -200,15 +226,26 @@ def settings_from_environment(root):
         "seed": os.environ.get("SIGNOFF_SEED", ""),
         "vdd": vdd,
         "vvp": vvp,
+        "step_scale": step_scale,
     }
 
 
 def log_errors(text):
-    return [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    return [line.strip() for line in text.splitlines()
+            if NGSPICE_ERROR.search(line) and not REVERSAL.search(line)]
+
+
+def reversals(text):
+    """Each time reversal of Icarus in seconds; one longer than MAX_REVERSAL fails."""
+    found = [float(ahead) - float(behind) for ahead, behind in REVERSAL.findall(text)]
+    for length in found:
+        if not 0 <= length <= MAX_REVERSAL:
+            raise MeasureError(f"Icarus ran {length:.3g} s ahead of ngspice, more than {MAX_REVERSAL:g} s")
+    return found
 
 
 def simulate(settings):
-    """Run both halves at once and return each half's record path or the reason it failed."""
+    """Run both halves at once; give each half its record and Icarus reversals, or why it failed."""
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     running = {}
     try:
@@ -228,12 +265,16 @@ def simulate(settings):
         for label, (process, log, folder) in running.items():
             code = process.wait()
             log.close()
-            errors = log_errors((folder / "ngspice.log").read_text(errors="replace"))
+            text = (folder / "ngspice.log").read_text(errors="replace")
+            errors = log_errors(text)
             if code != 0 or errors:
                 first = errors[0] if errors else f"exit code {code}"
                 outcome[label] = MeasureError(f"ngspice failed ({first[:160]}); see {folder / 'ngspice.log'}")
-            else:
-                outcome[label] = folder / RECORD
+                continue
+            try:
+                outcome[label] = (folder / RECORD, reversals(text))
+            except MeasureError as error:
+                outcome[label] = MeasureError(f"{error}; see {folder / 'ngspice.log'}")
         return outcome
     finally:
         for process, log, _ in running.values():
@@ -299,6 +340,8 @@ def report(results, stream):
             print(f"counts_{label}_{name} = {result.counts[name]}", file=stream)
         for name in EXPECTED_RISE:
             print(f"rise_{label}_{name} = {result.rises[name]}", file=stream)
+        print(f"reversals_{label} = {len(result.reversals)}", file=stream)
+        print(f"longest_reversal_{label}_ps = {max(result.reversals, default=0) * 1e12:.3g}", file=stream)
     print(f"correct_bits = {sum(result.correct for result in results.values())}", file=stream)
 
 
@@ -321,7 +364,9 @@ def main():
         try:
             if isinstance(outcome[half.label], Exception):
                 raise outcome[half.label]
-            results[half.label] = read_half(outcome[half.label], half, settings["vdd"])
+            record, found = outcome[half.label]
+            results[half.label] = read_half(record, half, settings["vdd"])
+            results[half.label].reversals = tuple(found)
         except MeasureError as error:
             failures.append(f"{half.label} half: {error}")
 

@@ -21,7 +21,7 @@ bin vss iin i = pwl(time, ${current}) * (1 + (0.65 - v(iin)) / 10)
 cin iin vss 0.5p
 
 xdut vdd vss vref vpre iin pulse lenif_top
-cpulse pulse vss 5f
+cpulse pulse vss 20f
 
 * clock and reset
 vclk clk_source vss pulse(0 ${vdd} ${clock_delay} ${edge} ${edge} ${clock_high} ${period})
@@ -45,13 +45,15 @@ aoutput [${count_bits} rise_d valid_d] [${count_nodes} rise valid] output_buffer
 .model counter d_cosim simulation="ivlng" sim_args=["${vvp}"] delay=0.4n
 .model output_buffer dac_bridge out_low=0 out_high=${vdd} out_undef=${threshold} t_rise=2n t_fall=2n
 
-.ic v(xdut.vint)=0.9 v(iin)=0.65
+* vint starts above vth at every corner
+.ic v(xdut.vint)=1.05 v(iin)=0.65
 
 .control
 set wr_singlescale
 set wr_vecnames
 save valid rise ${count_nodes}
-tran ${step} ${stop}
+tran ${step} ${stop} 0 ${max_step}
+rusage everything
 wrdata ${record} valid rise ${count_nodes}
 .endc
 .end

@@ -60,7 +60,7 @@ Slow release with long loads
    With loads of L = 0.5 um the release delay was 280 ns to 300 ns. Inside the hysteresis band the high latch node sits near ``vdd`` and must creep down about 0.5 V on the overdrive current alone. A shorter input pair (L = 0.25 um) and loads of L = 0.4 um keep that swing small. Loads shorter than 0.4 um make the hysteresis fall with temperature (7.1, 5.7 and 4.3 mV at 0, 27 and 70 C for L = 0.22 um).
 
 Hysteresis spread under mismatch
-   Twelve mismatch samples of the comparator block bench at tt gave hysteresis from 0.14 mV to 11.3 mV, and trip midpoints moved by about 10 mV. The ratio of cross-coupled to diode devices is only ln(6/5), about 0.18, and the threshold mismatch of 1 um2 load devices gives about the same spread. This is open. A hysteresis set by a current steered by the output state, ratioed in long current-source devices, would not depend on the load's threshold match.
+   With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by ``fire`` and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
 
 Side decks without the kit's compatibility mode
    Plain ngspice without ``set ngbehavior=hsa`` read 5.19 mV of hysteresis where ``signoff sim`` read 6.00 mV. Tuning decks run through ``signoff sim``.
@@ -88,7 +88,7 @@ Hold-off spread at the slow corner
    The hold-off tripped an nfet threshold from a PTAT current, so it spread 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold the busy time was 516 ns against 440 ns, and at ff_hot the comparator's release could end after the hold-off. The hold-off now runs a second 50 nA ramp from the closing of ``ph1`` against the same ``limit`` as the dump, with the timer comparator's tail switched between the two pairs. It spreads like the dump (1.30 and 0.75 times tt), the busy time at ss_cold is 437 ns, and the release ends 6 ns before the hold-off at ff_hot.
 
 Bistable idle run latch
-   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. The latch's holding gate now also takes ``ph1_b``, so it holds only while ``ph1`` is open.
+   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. Adding ``ph1_b`` to the latch's holding gate did not make the idle state unique, because ``ph1_b`` follows ``run`` through the loop (``run``, ``open1``, ``late1``, ``ph1_b``, ``run_b``). With the faster comparator it came back: at ss_cold four of 33 intervals at 1 uA formed 565 ns and 613 ns pairs, each started in one 1 ns step while ``fire`` sat at 0 V. At half the maximum step no pair formed, so the solver found the second state that the circuit allowed. A node ``spent``, held on a 2 um by 2 um MIM capacitor, is charged at the trip by ``done_b`` and emptied only by a request. While it is high it forces ``run_b`` high through a fourth input of the ``run_b`` NAND, so between packets the loop has one state. The generator draws 1.21 uA at 2 MHz at tt, 0.08 uA more than before. At ff_hot the whole oscillator's supply current at 1 uA rose by 0.86 uA, likely crossbar current in the new ``set`` inverter behind the comparator's slow edge. That corner is not bound by the supply row, and this is not yet mended.
 
 Gap tails that do not shorten the gap
    Four, six, ten and sixteen tail fingers gave gaps of 29.9, 27.4, 25.7 and 24.9 ns at tt, because the drain capacitance of the L = 2 um tail grows with its current. A small cascode (W = 0.42 um, L = 0.15 um, gate at ``vdd``) keeps that drain off the gap node and gives 18.7 ns with ten fingers. A shorter first gap does not shorten the busy time, because the dump timer starts when ``ph1`` opens.
@@ -100,4 +100,22 @@ Bias kick from the gap tails
    The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. This is open.
 
 Dump length moves the rate
-   At tt, a dump 4% longer (187 ns to 194.5 ns) moved the 1 uA rate by -0.94% and the rate ratio from 9.908 to 9.810, in one pair of function bench runs. The budget allows under 0.1% for a dump 20% longer, so the integrator does not settle within the dump. This is open and bears on the linearity and supply-step rows.
+   At tt, a dump 4% longer (187 ns to 194.5 ns) moved the 1 uA rate by -0.94% in one pair of function bench runs. Around a packet at 1 uA the virtual ground dipped to -175 mV, overshot to +80 mV at 95 ns and was still moving 0.6 mV/ns when the dump ended. In the dip the fold node ``fx`` lost its current once its cascode cut off and fell from 1.56 V to 0.47 V. When the error reversed it had to climb back on the small difference current, and until it did the boost switch stayed on and over-delivered. The same then happened at ``fy``, so the loop rang. Removing the boost switches in a side copy cut the overshoot to 18.7 mV but left a slewing loop, -0.78% for a dump 20% longer. Two diode-connected pfet clamps (W = 0.42 um, L = 0.5 um) from ``vdd`` to ``fx`` and ``fy`` are off at rest and stop each fold node near 0.8 V in a dip. In the dump block bench a dump 20% longer now moves the packet charge by +0.003%, -0.065% and +0.068% at tt, ss_cold and ff_hot, against +1.72%, +0.52% and +0.80% before. Shorter clamps (L = 0.15 um) held the fold node near 1.1 V, nearly disabled the boost and left -0.19% at tt. Longer ones (L = 0.7 um) left 0.093% at ff_hot.
+
+Packet charge short of its drawn value
+   Before the fold clamps the dump ended 8.7 mV short of its settled level at tt, so each packet took 498 fC instead of the 507 fC of a settled dump. With the clamps the rate at tt fell by 2.4% at both 100 nA and 1 uA.
+
+Benches
+-------
+
+One-off trip shifts at a coarse step
+   At 100 nA and a 20 ns maximum step, about one packet in twenty came 28 ns late with no later packet early, a one-off shift that moved an eight-interval rate window by 0.07%. A step of ``vref`` alone read -0.252% at tt for that reason, against a settled -0.318%. At a 10 ns step no such interval appeared, and the known answers read 0.304% and -0.320% at tt. The supply bench runs at 10 ns.
+
+Ringing in the start-up bench
+   With trapezoidal integration the unit copy's drain current alternated sign from step to step by up to 0.85% of the bias current and never died out, and a dead bias read a false 20 nA. The start-up bench integrates with Gear.
+
+Slow trip edges at 300 pA
+   At 300 pA and 70 C the comparator's output crossed ``vdd``/2 up to 21 ns after the pulse that it had started, so a count of trips between pulse edges lost one. Trips are now matched to the nearest pulse.
+
+Dip settling read into the next packet
+   The next dump begins a little before its pulse crosses ``vdd``/2, so the settled level of ``v(iin) - vref`` is read over a window that ends 5% of an interval before the next pulse.

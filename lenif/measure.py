@@ -11,6 +11,9 @@ PLATEAU_RTOL = 1e-6
 # setpoints below this count as zero input
 ZERO_CURRENT = 1e-15
 
+# two equal samples on a ramp are not a plateau
+MIN_PLATEAU = 100e-9
+
 # a larger phase step between sweep points leaves the direction of the turn a guess
 MAX_PHASE_STEP = np.pi / 2
 
@@ -167,7 +170,7 @@ def plateaus(time, current, rtol=PLATEAU_RTOL):
     found = []
     for start, stop in zip(starts, stops):
         value = float(np.median(current[start:stop + 1]))
-        if abs(value) > ZERO_CURRENT:
+        if abs(value) > ZERO_CURRENT and time[stop] - time[start] >= MIN_PLATEAU:
             found.append(Plateau(float(time[start]), float(time[stop]), value))
     return found
 

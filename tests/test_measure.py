@@ -114,6 +114,14 @@ def test_plateaus_skip_zero_and_ramps():
 
 # rate and lock
 
+def test_equal_samples_on_a_ramp_are_no_plateau():
+    time = np.array([0, 1e-6, 1.0e-6 + 1e-12, 1.0e-6 + 2e-12, 1.5e-6, 2e-6, 10e-6])
+    current = np.array([0, 0.5e-6, 0.5e-6, 0.5e-6, 0.75e-6, 1e-6, 1e-6])
+    found = measure.plateaus(time, current)
+    assert [plateau.current for plateau in found] == [1e-6]
+    assert found[0].start == 2e-6
+
+
 def test_rate_after_lock():
     periods = [7e-6, 6e-6, 5.5e-6] + [5e-6] * 10
     edges = edges_from_periods(12e-6, periods)

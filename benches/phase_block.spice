@@ -83,22 +83,12 @@ if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 <
   quit 1
 end
 
-* comparator release delay at 5 mV of overdrive, from the comparator block bench at the same corner
-let release_ns = 165
-if level < 0.85
-  let release_ns = 161
-end
-if level > 0.95
-  let release_ns = 176
-end
-
 let recover_ns = raw_recover * 1e9
 let gap1_ns = (raw_rise2 - raw_start) * 1e9
 let dump_ns = (raw_fall2 - raw_rise2) * 1e9
 let gap2_ns = (raw_rise1 - raw_fall2) * 1e9
 let holdoff_ns = (raw_next - raw_rise1) * 1e9
 let busy_ns = (raw_next - raw_start) * 1e9
-let release_room_ns = dump_ns + gap2_ns + holdoff_ns - 60 - release_ns
 let held_rate_mhz = 4e-6 / (raw_last - raw_start)
 let charge_pc = -raw_delivered * 1e12
 let charge_single_pc = -raw_single * 1e12
@@ -111,7 +101,6 @@ echo "dump_ns = $&dump_ns"
 echo "gap2_ns = $&gap2_ns"
 echo "holdoff_ns = $&holdoff_ns"
 echo "busy_ns = $&busy_ns"
-echo "release_room_ns = $&release_room_ns"
 echo "charge_pc = $&charge_pc"
 echo "charge_single_pc = $&charge_single_pc"
 echo "held_rate_mhz = $&held_rate_mhz"

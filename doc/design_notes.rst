@@ -62,6 +62,9 @@ Slow release with long loads
 Hysteresis spread under mismatch
    With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by ``fire`` and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
 
+Double crossing of fire under mismatch
+   In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept. This is open. A buffer between the output stage and the generator's input, or stronger output devices, is the next step.
+
 Side decks without the kit's compatibility mode
    Plain ngspice without ``set ngbehavior=hsa`` read 5.19 mV of hysteresis where ``signoff sim`` read 6.00 mV. Tuning decks run through ``signoff sim``.
 
@@ -119,3 +122,9 @@ Slow trip edges at 300 pA
 
 Dip settling read into the next packet
    The next dump begins a little before its pulse crosses ``vdd``/2, so the settled level of ``v(iin) - vref`` is read over a window that ends 5% of an interval before the next pulse.
+
+Input current that kept falling after the last step
+   A B source's ``pwl()`` keeps the slope of its last segment past its last point. After the -4% ramp the decision bench's input kept falling through zero, and the last window counted 0 at 10 nA. The input now ends on a flat segment past the stop time.
+
+Icarus behind a rejected step
+   d_cosim cannot take Icarus back when ngspice rejects a time step, and logs a time reversal. In the 1 uA half of the decision bench this happens a few times a run, 50 ps to 85 ps each, when ``valid`` falls. A reversal that short moves an input edge by as much, so the bench counts and prints them and fails only on one longer than 1 ns.

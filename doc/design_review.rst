@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Each finding below gives the failing case, its severity, the fix taken into the design, the test or run that covers it, and where that stands on the schematic. Figures name the bench that printed them, run by ``signoff run`` or ``signoff sim`` at the named corner.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Each finding below gives the failing case, its severity, the fix taken into the design, the test or run that covers it, and where that stands on the schematic. Figures come from ``signoff run signoff/lenif.toml`` on the schematic unless a side run is named. Side runs used ``signoff sim`` with a scratch corner or deck and are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -16,114 +16,114 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - A class-A OTA slews through the 0.19 V dip of every packet, and the period-averaged virtual ground falls 12 mV to 25 mV below ``vref`` at 1 uA
      - Fatal
-     - Switched pfet copies of the cross mirrors boost the sourcing side during a dip, and ``vint`` carries 1 pF of MIM
-     - function bench, ``vg_1u_mv``; ota_block, ``dip_mv`` and ``gm_eff_ratio``
-     - +1.24, +0.18 and +3.17 mV at tt, ss_cold and ff_hot; the linearity bench is not built yet
+     - Switched pfet copies of the cross mirrors boost the sourcing side during a dip, fold-node clamps stop the boost from over-delivering, and ``vint`` carries 1 pF of MIM
+     - linearity bench, ``vg_error_mv``, ``dip_min_mv`` and ``dip_return_ns``; row virtual_ground
+     - Met: worst -3.38 mV at ss_cold. The dip reaches -176, -183 and -169 mV and is back within 1 mV of its level 188, 244 and 143 ns after the pulse edge at tt, ss_cold and ff_hot, inside the dump
    * - R2
      - A late comparator release lets the level-triggered generator fire again at once, so packets pair and a short rate window reads 12% to 20% off
      - Fatal
      - Precharge hold-off before the request is sampled again, hysteresis of 5 mV to 6 mV, rates over at least eight whole intervals
-     - function bench, ``interval_ratio_*`` and ``trips_*`` against ``packets_*``
-     - Interval ratio 0.995 or more and trips equal to packets at every corner at 1 uA; the 1.04 uA crossing run is not done yet
+     - linearity bench, own rows interval_spread and unpaired_trips; side run of the function bench with a 1.04 uA plateau at ss with low resistors and capacitors, 0 C and 1.62 V
+     - Met: worst interval ratio 98.1% and no unpaired trip at any corner. The side run gave 2251.5 kHz at 1.04 uA with intervals of 444.0 ns to 444.3 ns and 52 trips for 52 packets
    * - R3
      - Cint and Cp give no DC path, so the operating point puts ``vint`` at a rail and an AC analysis means nothing
      - Fatal
      - The loop-gain bench closes the loop at DC through a 1 GH inductor; transients start from ``.ic`` and measure after lock
-     - function bench, ``lock_us_*``; ota bench
-     - Transients lock within 19 us; the ota bench is not built yet
+     - ota bench, ``vint_on_v`` and ``vint_off_v``; ``lock_us_*`` of every rate bench; post step test with ``vint`` out of range
+     - Met: ``vint`` at 0.944, 1.034 and 0.819 V at tt, ss_cold and ff_hot. A side copy of the ota deck without the DC path printed no phase margin
    * - R4
      - A bias stuck near zero passes a settling measure that starts at the end of the ramp
      - Serious
      - Settling time is the last time outside 1%, and 1000 us below 40% of nominal
-     - startup bench and the planted start-up fault
-     - Not built yet
+     - startup bench, row bias_startup; the planted fault no_startup
+     - Met: 3.27, 5.78 and 0 us. The fault reads 1000 us at every corner and fails the row
    * - R5
      - A one-off trip shift after a supply step moves the next packet and misreads a short window
      - Serious
-     - The window after the step starts four periods later, and both windows span eight intervals
-     - supply bench
-     - Not built yet
+     - The window after the step starts four periods later, both windows span eight intervals, and the supply bench runs at a 10 ns maximum step
+     - supply bench, row supply_step; own rows supply_known_vpre and supply_known_vref
+     - Met: 0.16% to 0.22% over the corners. The known answers read 0.303% to 0.304% and -0.320% to -0.323%
    * - R6
      - The decision bench needs about 600 packets a corner
      - Serious
-     - Two single-thread halves at once, timed from the function bench's cost per packet
-     - README CPU table
-     - The function bench costs about 1.2 s a packet at tt; the decision bench is not built yet
+     - Two single-thread halves at once, windows of 500 ``clk`` periods, reset held only until the loop has run a few packets
+     - decide bench, row decision; README CPU table
+     - Met: 4 correct bits at each corner. One corner costs 25 to 33 CPU minutes in two processes
    * - R7
      - The OTA current that buys Gm leaves no margin in the 12 uA supply row
      - Serious
      - Bias cut to two 0.2 uA branches, OTA quiescent current near 7.3 uA
-     - function bench, ``idd_ua``
-     - 11.53 uA at tt, met
+     - function bench, row supply_current
+     - Met: 11.00 uA at tt
    * - R8
      - Phase margin measured with Cp on the virtual ground only misses the state between packets
      - Minor
      - The loop-gain bench prints ``pm_deg`` with Cp on and off
-     - ota bench
-     - Not built yet; ota_block estimates 57.9 and 68.5 degrees at tt
+     - ota bench, row ota_phase_margin
+     - Met: worst 56.7 degrees, Cp off at ff_hot; 69.2, 71.2 and 67.9 degrees with Cp on
    * - R9
      - A worst figure taken as the signed maximum hides a large negative error
      - Minor
      - Worst figures are taken by magnitude and keep their sign
-     - tests of lenif.measure
+     - tests of lenif.measure and lenif.post
      - Tested
    * - R10
      - A negative error passes an upper-limit row
      - Fatal
      - Upper-limit rows read magnitudes, and signed values print under their own names
-     - tests of lenif.post
-     - Tested
+     - tests of lenif.post with negative worst errors; every rate bench prints both names
+     - Tested. The model's agreement figure is not built yet, and its pending row carries the rule
    * - R11
      - A start-up that relies on a fast supply edge settles on the 10 us ramp only
      - Serious
      - ``startup.settle_us`` is the larger of the two ramps, and is missing when either is
-     - startup bench
-     - Not built yet; a side run of the bias netlist with plain ngspice at the tt, ss and ff process corners reached its final current within 20 us of both ramps
+     - startup bench; test of the post step with one ramp missing; the planted fault
+     - Met. At ff_hot the faulted bias starts from leakage on the 1 ms ramp, so the fault is caught there by the 10 us ramp alone
    * - R12
      - A comparator fast enough for 80 ns needs 1.84 uA
      - Serious
      - The release only has to end before the hold-off, so about 150 ns at 1.0 uA serves
-     - comp_block, ``release_delay_ns``; phase_block, ``release_room_ns``
-     - 165 ns at 0.96 uA at tt; release ends 96, 192 and 6 ns before the hold-off at tt, ss_cold and ff_hot
+     - comp_block, ``release_delay_ns``; function and linearity benches, trips against packets
+     - Met: release 87 ns at 0.75 uA at tt with the steered-current comparator
    * - R13
      - A boost through the NMOS input pair collapses its tail at ss_cold
      - Serious
      - The boost acts on the cross mirrors only
-     - ota_block, ``tail_v``
-     - 0.108 V at ss_cold during the dip
+     - ota_block, ``tail_v``; own row ota_large_signal
+     - Met: Gm_eff over Gm 0.79 to 1.21 against 0.7 to 1.9
    * - R14
      - Mismatch, linearity and decision runs exceed 240 CPU minutes
      - Serious
-     - Each plateau may run as its own transient, and the README keeps a CPU table
-     - README CPU table
-     - Open until those benches exist
+     - Each plateau runs as its own transient with a maximum step scaled to its period, and the README keeps a CPU table
+     - README CPU table, times of a whole ``signoff run``
+     - A whole ``.ci/run`` used 200.6 CPU minutes, within 240. The ``signoff run`` took 38.7 minutes on eight cores, which misses the 30 minutes that CI aims at, because the decision bench's corners start last
    * - R15
      - Timer floors at ff_hot stretch the busy time at ss_cold
      - Moderate
      - The 100 ns hold-off floor applies at ss_cold only
-     - phase_block, ``holdoff_ns`` and ``busy_ns``
-     - Hold-off 139.8 ns and busy time 436.9 ns at ss_cold, met
+     - phase_block; own rows phase_holdoff and phase_busy
+     - Met: hold-off 139.8 ns and busy time 437.0 ns at ss_cold
    * - R16
      - A hold-off as long as the ff_hot release stretches the ss_cold busy time past budget
      - Serious
      - The release rule is the one floor, and the hold-off is timed like the dump
-     - phase_block, ``release_room_ns`` and ``busy_ns``
-     - Met at the three corners, with 6 ns to spare at ff_hot
+     - phase_block, ``busy_ns``; linearity bench, trips against packets at every plateau
+     - Met: busy time 437.0 ns at ss_cold, comparator release 87 ns to 89 ns against a hold-off of 80 ns to 140 ns after the dump
    * - R17
      - An R C timer at 2 MHz draws about 1.7 uA
      - Serious
      - A bias finger charges a MIM ramp against a drop across a resistor matched to the bias resistor, so the time scales as R C
-     - phase_block, ``idd_2mhz_ua`` and ``dump_ns``
-     - 1.13 uA for the whole generator at tt; dump 194.5, 248.6 and 147.2 ns at tt, ss_cold and ff_hot
+     - phase_block, ``idd_2mhz_ua`` and ``dump_ns``; dump_block, own row dump_settling
+     - Met: 1.21 uA for the whole generator at tt; a dump 20% longer moves the packet by at most 0.069%
    * - R18
      - Hysteresis above 6 mV leaves too little overdrive to release at 1.04 uA at ss_cold
      - Moderate
-     - Hysteresis of 5 mV to 6 mV, release stated at 5 mV of overdrive
-     - comp_block, ``hysteresis_mv``
-     - 5.50, 5.70 and 5.45 mV at tt, ss_cold and ff_hot on nominal devices; twelve mismatch samples of comp_block in side runs spread from 0.14 mV to 11.3 mV, open
+     - Hysteresis of 5 mV to 6 mV from a steered current, release stated at 5 mV of overdrive
+     - comp_block, own rows comparator_hysteresis and comparator_hysteresis_mismatch
+     - Met: 5.53 to 5.64 mV over the corners and 5.39 to 5.88 mV over 20 mismatch samples
    * - R19
      - The rate saturates near 1.3 uA at ss_cold, not 1.6 uA
      - Minor
      - Saturation is stated as Q over the busy time
-     - linearity or range bench at 1.04 uA at ss_cold
-     - Not built yet
+     - side run of the function bench with a 1.04 uA plateau at ss_cold
+     - 1769.9 kHz at 1.04 uA at ss_cold with intervals of 564.8 ns to 565.2 ns against a busy time of 437 ns

@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Serious
      - Two single-thread halves at once, windows of 500 ``clk`` periods, reset held only until the loop has run a few packets
      - decide bench, row decision; README CPU table
-     - Met: 4 correct bits at each corner. One corner costs 25 to 33 CPU minutes in two processes
+     - Met: 4 correct bits at each corner. One corner takes about 19 minutes with its two processes at once, 115 thread minutes over the three corners
    * - R7
      - The OTA current that buys Gm leaves no margin in the 12 uA supply row
      - Serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Serious
      - Each plateau runs as its own transient with a maximum step scaled to its period, and the README keeps a CPU table
      - README CPU table, times of a whole ``signoff run``
-     - A whole ``.ci/run`` used 200.6 CPU minutes, within 240. The ``signoff run`` took 38.7 minutes on eight cores, which misses the 30 minutes that CI aims at, because the decision bench's corners start last
+     - A whole ``.ci/run`` used 196.2 CPU minutes, within 240. The ``signoff run`` took 31.8 minutes on eight cores, about two minutes over the 30 minutes that CI aims at, with the decision bench's corners at about 19 minutes each
    * - R15
      - Timer floors at ff_hot stretch the busy time at ss_cold
      - Moderate

@@ -111,19 +111,20 @@ signoff/pending lists every open item with its reason.
 
 ## CPU time
 
-Each run of a bench is one ngspice thread, and the decision bench runs two at once for each corner. The table gives the thread time of each bench over its corners and samples in the `signoff run` above, read from the start and end times of each run's files. Other simulations shared the eight cores during that run, so these times are high by up to about a third. The same `.ci/run` used 200.6 CPU minutes in all, against the 240 that 30 minutes on eight cores gives.
+Each run of a bench is one ngspice thread, and the decision bench runs two at once for each corner. The table gives the thread time of each bench over its corners and samples in the `signoff run` above, read from the start and end times of each run's files, with nothing else running on the eight cores. The same `.ci/run` used 196.2 CPU minutes in all, against the 240 that 30 minutes on eight cores gives.
 
 | Bench | Runs | Thread minutes |
 |---|---|---|
-| decide | 3 corners, 2 processes each | 135.3 |
-| linearity | 3 corners and 20 mismatch samples | 108.6 |
-| range | 3 corners at 70 C | 20.5 |
-| supply | 3 corners, each also with two reference steps | 12.8 |
-| function | 3 corners | 7.9 |
-| startup | 3 corners | 4.7 |
-| phase_block, comp_block, dump_block, ota, ota_block | 3 corners, and 20 samples of comp_block | 3.5 |
+| decide | 3 corners, 2 processes each | 115.2 |
+| linearity | 3 corners and 20 mismatch samples | 76.9 |
+| range | 3 corners at 70 C | 15.1 |
+| supply | 3 corners, each also with two reference steps | 9.2 |
+| function | 3 corners | 4.7 |
+| startup | 3 corners | 2.9 |
+| phase_block, comp_block, dump_block, ota, ota_block | 3 corners, and 20 samples of comp_block | 2.9 |
+| Sum | | 226.8 |
 
-The whole `signoff run` took 38.7 minutes on eight cores, which misses the 30 minutes that CI aims at. The decision bench sets the tail: its corners start once the mismatch samples free their cores, and each takes about 14 minutes alone.
+The whole `signoff run` took 31.8 minutes on eight cores, and the whole `.ci/run` 32.5 minutes, which misses the 30 minutes that CI aims at by about two minutes. The decision bench sets the tail: each of its corners takes about 19 minutes in two processes.
 
 Each plateau of the linearity and range benches runs as its own transient with a maximum step scaled to its period: 20 ns at 1 uA and 100 nA, 100 ns at 10 nA, 500 ns at 1 nA and 1 us at 300 pA. A side run of the linearity bench at tt with every maximum step halved moved the rates by at most 0.010 % (at 100 nA) and the worst residual from -1.401 % to -1.404 %. The decision bench at tt with both maximum steps halved (250 ns at 10 nA and 20 ns at 1 uA in CI) gave the same counts in every window. The supply bench runs at 10 ns, because at 20 ns a one-off late trip moved its eight-interval windows by 0.07 %.
 

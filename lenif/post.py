@@ -65,17 +65,20 @@ def rate_plateaus(table, labels, figures):
     fire_edges = measure.rising_edges(time, table["fire"], level)
     found = measure.plateaus(time, table["iset"])
 
-    rates = {}
+    rates, unpaired = {}, {}
     for label in labels:
         plateau = find_plateau(found, label)
         rate = measure.plateau_rate(pulse_edges, plateau)
+        tripped = trips(fire_edges, pulse_edges, rate)
+        packets = measure.count_between(pulse_edges, rate.first, rate.last)
         figures.put(f"rate_{label}_khz", rate.rate / 1e3)
         figures.put(f"lock_us_{label}", rate.lock_time * 1e6)
         figures.put(f"interval_ratio_{label}", rate.interval_ratio)
-        figures.put(f"trips_{label}", trips(fire_edges, pulse_edges, rate))
-        figures.put(f"packets_{label}", measure.count_between(pulse_edges, rate.first, rate.last))
+        figures.put(f"trips_{label}", tripped)
+        figures.put(f"packets_{label}", packets)
         rates[label] = rate
-    return rates
+        unpaired[label] = abs(tripped - packets)
+    return rates, unpaired
 
 
 def virtual_ground_mv(table, rate):
@@ -97,7 +100,7 @@ def fit_figures(rates, figures):
 def function(folder, figures):
     names = ["time", "iset", "pulse", "fire", "iin", "vref", "idd", "vdd"]
     table = transient(folder, "function", names)
-    rates = rate_plateaus(table, ["100n", "1u"], figures)
+    rates, _ = rate_plateaus(table, ["100n", "1u"], figures)
     figures.put("rate_ratio", rates["1u"].rate / rates["100n"].rate)
     supply = measure.window_average(table["time"], table["idd"], rates["1u"].first, rates["1u"].last)
     figures.put("idd_ua", supply * 1e6)
@@ -107,12 +110,14 @@ def function(folder, figures):
 
 def decade_points(folder, stem, labels, names, figures):
     """Each point is its own transient, in STEM_LABEL.txt, with one plateau at LABEL."""
-    tables, rates = {}, {}
+    tables, rates, unpaired = {}, {}, {}
     for label in labels:
         table = transient(folder, f"{stem}_{label}", names)
-        rates.update(rate_plateaus(table, [label], figures))
+        found, counts = rate_plateaus(table, [label], figures)
+        rates.update(found)
+        unpaired.update(counts)
         tables[label] = table
-    return tables, rates
+    return tables, rates, unpaired
 
 
 def dip_figures(table, rate, figures):
@@ -123,28 +128,19 @@ def dip_figures(table, rate, figures):
     figures.put("dip_return_ns", dip.recovery * 1e9)
 
 
-def pairing_figures(tables, rates, figures):
-    ratios, unpaired = [], 0
-    for label, rate in rates.items():
-        table = tables[label]
-        level = table["vdd"] / 2
-        fire = measure.rising_edges(table["time"], table["fire"], level)
-        pulse = measure.rising_edges(table["time"], table["pulse"], level)
-        unpaired += abs(
-            trips(fire, pulse, rate) - measure.count_between(pulse, rate.first, rate.last))
-        ratios.append(rate.interval_ratio)
-    figures.put("interval_ratio_pct", 100 * min(ratios))
-    figures.put("unpaired_trips", unpaired)
+def pairing_figures(rates, unpaired, figures):
+    figures.put("interval_ratio_pct", 100 * min(rate.interval_ratio for rate in rates.values()))
+    figures.put("unpaired_trips", sum(unpaired.values()))
 
 
 def linearity(folder, figures):
     names = ["time", "iset", "pulse", "fire", "iin", "vref", "vdd"]
-    tables, rates = decade_points(folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
+    tables, rates, unpaired = decade_points(folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     error = measure.worst(list(residuals.values()))
     figures.put("error_pct", abs(error))
-    pairing_figures(tables, rates, figures)
     figures.put("error_signed_pct", error)
+    pairing_figures(rates, unpaired, figures)
 
     grounds = {label: virtual_ground_mv(tables[label], rate) for label, rate in rates.items()}
     for label, ground in grounds.items():
@@ -157,7 +153,7 @@ def linearity(folder, figures):
 
 def range_(folder, figures):
     names = ["time", "iset", "pulse", "fire", "vdd"]
-    _, rates = decade_points(folder, "range", ["300p", "1n", "10n", "100n", "1u"], names, figures)
+    _, rates, _ = decade_points(folder, "range", ["300p", "1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     figures.put("error_pct", abs(float(residuals["300p"])))
     figures.put("error_signed_pct", float(residuals["300p"]))

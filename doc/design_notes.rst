@@ -123,6 +123,12 @@ Slow trip edges at 300 pA
 Dip settling read into the next packet
    The next dump begins a little before its pulse crosses ``vdd``/2, so the settled level of ``v(iin) - vref`` is read over a window that ends 5% of an interval before the next pulse.
 
+Loop variable lost after a reset
+   In the dump block bench a ``foreach`` variable read wrong after the ``reset`` that applies ``alterparam``, so both runs printed as the long dump. The runs are counted in a vector instead.
+
+Operating-point value lost to the AC plot
+   The ota bench switched the phase drives with ``alter`` from a vector of the ``op`` plot, which is out of reach once an ``ac`` plot is current. The supply value is copied into a variable right after the ``op``.
+
 Input current that kept falling after the last step
    A B source's ``pwl()`` keeps the slope of its last segment past its last point. After the -4% ramp the decision bench's input kept falling through zero, and the last window counted 0 at 10 nA. The input now ends on a flat segment past the stop time.
 

@@ -140,4 +140,4 @@ Each plateau of the linearity and range benches runs as its own transient with a
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet.
+The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. The run of this commit ends SIGNOFF OPEN, because the model, the counter's own bench and flow, and the drawn core are not built yet.

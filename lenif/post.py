@@ -47,15 +47,17 @@ def find_plateau(found, label):
 
 
 def trips(fire_edges, pulse_edges, rate):
-    """Trips whose nearest packet lies in the rate window.
+    """Trips whose nearest packet lies in the rate window, and how many of them are a
+    second rising crossing of fire for a packet that already has one.
 
     A slow comparator edge can cross vdd/2 after the pulse that it started, so trips
     are matched to packets by time rather than counted between the pulse edges."""
-    count = 0
+    matched = []
     for edge in fire_edges:
-        nearest = pulse_edges[np.argmin(np.abs(pulse_edges - edge))]
-        count += rate.first <= nearest < rate.last
-    return int(count)
+        nearest = int(np.argmin(np.abs(pulse_edges - edge)))
+        if rate.first <= pulse_edges[nearest] < rate.last:
+            matched.append(nearest)
+    return len(matched), len(matched) - len(set(matched))
 
 
 def rate_plateaus(table, labels, figures):
@@ -65,20 +67,22 @@ def rate_plateaus(table, labels, figures):
     fire_edges = measure.rising_edges(time, table["fire"], level)
     found = measure.plateaus(time, table["iset"])
 
-    rates, unpaired = {}, {}
+    rates, unpaired, extra = {}, {}, {}
     for label in labels:
         plateau = find_plateau(found, label)
         rate = measure.plateau_rate(pulse_edges, plateau)
-        tripped = trips(fire_edges, pulse_edges, rate)
+        tripped, crossings = trips(fire_edges, pulse_edges, rate)
         packets = measure.count_between(pulse_edges, rate.first, rate.last)
         figures.put(f"rate_{label}_khz", rate.rate / 1e3)
         figures.put(f"lock_us_{label}", rate.lock_time * 1e6)
         figures.put(f"interval_ratio_{label}", rate.interval_ratio)
         figures.put(f"trips_{label}", tripped)
         figures.put(f"packets_{label}", packets)
+        figures.put(f"extra_crossings_{label}", crossings)
         rates[label] = rate
         unpaired[label] = abs(tripped - packets)
-    return rates, unpaired
+        extra[label] = crossings
+    return rates, unpaired, extra
 
 
 def virtual_ground_mv(table, rate):
@@ -100,7 +104,7 @@ def fit_figures(rates, figures):
 def function(folder, figures):
     names = ["time", "iset", "pulse", "fire", "iin", "vref", "idd", "vdd"]
     table = transient(folder, "function", names)
-    rates, _ = rate_plateaus(table, ["100n", "1u"], figures)
+    rates, _, _ = rate_plateaus(table, ["100n", "1u"], figures)
     figures.put("rate_ratio", rates["1u"].rate / rates["100n"].rate)
     supply = measure.window_average(table["time"], table["idd"], rates["1u"].first, rates["1u"].last)
     figures.put("idd_ua", supply * 1e6)
@@ -110,14 +114,15 @@ def function(folder, figures):
 
 def decade_points(folder, stem, labels, names, figures):
     """Each point is its own transient, in STEM_LABEL.txt, with one plateau at LABEL."""
-    tables, rates, unpaired = {}, {}, {}
+    tables, rates, unpaired, extra = {}, {}, {}, {}
     for label in labels:
         table = transient(folder, f"{stem}_{label}", names)
-        found, counts = rate_plateaus(table, [label], figures)
+        found, counts, crossings = rate_plateaus(table, [label], figures)
         rates.update(found)
         unpaired.update(counts)
+        extra.update(crossings)
         tables[label] = table
-    return tables, rates, unpaired
+    return tables, rates, unpaired, extra
 
 
 def dip_figures(table, rate, figures):
@@ -128,19 +133,21 @@ def dip_figures(table, rate, figures):
     figures.put("dip_return_ns", dip.recovery * 1e9)
 
 
-def pairing_figures(rates, unpaired, figures):
+def pairing_figures(rates, unpaired, extra, figures):
     figures.put("interval_ratio_pct", 100 * min(rate.interval_ratio for rate in rates.values()))
     figures.put("unpaired_trips", sum(unpaired.values()))
+    figures.put("fire_extra_crossings", sum(extra.values()))
 
 
 def linearity(folder, figures):
     names = ["time", "iset", "pulse", "fire", "iin", "vref", "vdd"]
-    tables, rates, unpaired = decade_points(folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
+    tables, rates, unpaired, extra = decade_points(
+        folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     error = measure.worst(list(residuals.values()))
     figures.put("error_pct", abs(error))
     figures.put("error_signed_pct", error)
-    pairing_figures(rates, unpaired, figures)
+    pairing_figures(rates, unpaired, extra, figures)
 
     grounds = {label: virtual_ground_mv(tables[label], rate) for label, rate in rates.items()}
     for label, ground in grounds.items():
@@ -153,7 +160,7 @@ def linearity(folder, figures):
 
 def range_(folder, figures):
     names = ["time", "iset", "pulse", "fire", "vdd"]
-    _, rates, _ = decade_points(folder, "range", ["300p", "1n", "10n", "100n", "1u"], names, figures)
+    _, rates, _, _ = decade_points(folder, "range", ["300p", "1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
     figures.put("error_pct", abs(float(residuals["300p"])))
     figures.put("error_signed_pct", float(residuals["300p"]))

@@ -30,8 +30,11 @@ def on_grid(grid, points):
     return np.interp(grid, times, values)
 
 
-def rate_record(plateaus, extra_trip=None, late_last=False):
-    """Plateaus as (current, rate, vg, idd); rate None leaves a plateau with two packets only."""
+def rate_record(plateaus, extra_trip=None, late_last=False, double_crossing=None):
+    """Plateaus as (current, rate, vg, idd); rate None leaves a plateau with two packets only.
+
+    double_crossing numbers the packet, counted from the first, whose trip dips back below
+    vdd/2 just after it rises."""
     iset, pulse, fire, iin, idd = {0.0: 0.0}, {0.0: 0.0}, {0.0: 0.0}, {0.0: VREF}, {0.0: 5e-6}
     now, previous = 1e-6, 0.0
     iset[now] = 0.0
@@ -47,11 +50,13 @@ def rate_record(plateaus, extra_trip=None, late_last=False):
 
         iin[start] = VREF + vg
         idd[start] = supply
-        for edge in edges:
+        for number, edge in enumerate(edges):
             fire_lag = 20e-9 if late_last and edge == edges[-1] else -30e-9
             pulse.update({edge - 1e-9: 0.0, edge + 1e-9: VDD, edge + 100e-9: VDD, edge + 102e-9: 0.0})
             fire.update({edge + fire_lag - 1e-9: 0.0, edge + fire_lag + 1e-9: VDD,
                          edge + fire_lag + 60e-9: VDD, edge + fire_lag + 62e-9: 0.0})
+            if number == double_crossing:
+                fire.update({edge + fire_lag + 1.5e-9: 0.3 * VDD, edge + fire_lag + 2.5e-9: VDD})
 
             # sawtooth ripple with zero mean over every interval
             iin.update({edge - 1e-9: VREF + vg - 2e-3, edge: VREF + vg + 2e-3})
@@ -222,6 +227,7 @@ def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     assert values["vg_1n_mv"] == pytest.approx(1e3 * grounds[0], abs=1e-4)
     assert values["dip_min_mv"] == pytest.approx(1e3 * grounds[3] - 1.8, abs=0.05)
     assert values["unpaired_trips"] == 0
+    assert values["fire_extra_crossings"] == 0
     assert values["interval_ratio_pct"] == pytest.approx(100, abs=1e-3)
 
 
@@ -248,6 +254,32 @@ def test_linearity_counts_a_trip_without_packet(tmp_path, monkeypatch, capsys):
     values = dict(figures)
     assert values["trips_10n"] == values["packets_10n"] + 1
     assert values["unpaired_trips"] == 1
+    assert values["extra_crossings_10n"] == 1
+    assert values["fire_extra_crossings"] == 1
+
+
+@pytest.mark.parametrize("doubled", ["1n", "1u"])
+def test_linearity_counts_a_double_crossing_of_fire(tmp_path, monkeypatch, capsys, doubled):
+    for label, current in [("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6)]:
+        double = len(LOCK_STRETCH) + 4 if label == doubled else None
+        columns = rate_record([(current, 2e12 * current, 0.0, 6e-6)], double_crossing=double)
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
+    code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values = dict(figures)
+    assert values[f"extra_crossings_{doubled}"] == 1
+    assert values[f"trips_{doubled}"] == values[f"packets_{doubled}"] + 1
+    assert sum(values[f"extra_crossings_{label}"] for label in ["1n", "10n", "100n", "1u"]) == 1
+    assert values["fire_extra_crossings"] == 1
+
+
+def test_linearity_ignores_a_double_crossing_before_lock(tmp_path, monkeypatch, capsys):
+    for label, current in [("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6)]:
+        columns = rate_record([(current, 2e12 * current, 0.0, 6e-6)], double_crossing=0)
+        write_table(tmp_path / f"linearity_{label}.txt", columns)
+    code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert dict(figures)["fire_extra_crossings"] == 0
 
 
 def test_linearity_missing_point_fails(tmp_path, monkeypatch, capsys):

@@ -8,26 +8,26 @@ set wr_vecnames
 save iset pulse xdut.fire iin vref vdd
 
 * the maximum step scales with the period, since trip timing drops out of the rate
-tran 10n 40u 0 20n
+tran 10n 24u 0 20n
 let fire = v(xdut.fire)
 wrdata linearity_1u.txt iset pulse fire iin vref vdd
 
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 130u 0 20n
+tran 10n 70u 0 20n
 let fire = v(xdut.fire)
 wrdata linearity_100n.txt iset pulse fire iin vref vdd
 
 alterparam level=10n
 reset
-tran 10n 600u 0 100n
+tran 10n 600u 0 200n
 let fire = v(xdut.fire)
 wrdata linearity_10n.txt iset pulse fire iin vref vdd
 
 alterparam level=1n
 reset
-tran 10n 5.5m 0 500n
+tran 10n 5.5m 0 1u
 let fire = v(xdut.fire)
 wrdata linearity_1n.txt iset pulse fire iin vref vdd
 rusage everything

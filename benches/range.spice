@@ -8,32 +8,32 @@ set wr_vecnames
 save iset pulse xdut.fire vdd
 
 * the maximum step scales with the period, since trip timing drops out of the rate
-tran 10n 40u 0 20n
+tran 10n 24u 0 20n
 let fire = v(xdut.fire)
 wrdata range_1u.txt iset pulse fire vdd
 
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 130u 0 20n
+tran 10n 70u 0 20n
 let fire = v(xdut.fire)
 wrdata range_100n.txt iset pulse fire vdd
 
 alterparam level=10n
 reset
-tran 10n 600u 0 100n
+tran 10n 600u 0 200n
 let fire = v(xdut.fire)
 wrdata range_10n.txt iset pulse fire vdd
 
 alterparam level=1n
 reset
-tran 10n 5.5m 0 500n
+tran 10n 5.5m 0 1u
 let fire = v(xdut.fire)
 wrdata range_1n.txt iset pulse fire vdd
 
 alterparam level=300p
 reset
-tran 10n 18m 0 1u
+tran 10n 18m 0 2u
 let fire = v(xdut.fire)
 wrdata range_300p.txt iset pulse fire vdd
 rusage everything

@@ -2,16 +2,19 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all build sim test pytest signoff pending clean
+.PHONY: all build layout sim test pytest signoff pending clean
 all: build
 
-build: $(NETLISTS) cosim
+build: $(NETLISTS) cosim layout
 
 include benches/cosim.mk
 
@@ -22,6 +25,15 @@ build/xschem/%.spice: xschem/%.sch
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: unnamed net, a label is off its pin"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# each leaf is drawn in a folder of its own, because Magic reuses any .mag of the same name
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
+	@grep -q '^drc errors: 0$$' build/layout/$*/magic.log || { echo "$@: Magic DRC errors, see build/layout/$*/magic.log"; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
 sim: build
 	signoff sim signoff/lenif.toml function --corner tt

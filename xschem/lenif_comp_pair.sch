@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
-T {end dummy, tied off} 60 -20 0 0 0.2 0.2 {}
+T {end dummy on a diffusion of its own, every pin on vss} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mint W=4 L=0.25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=drain_int}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=vint}
@@ -33,4 +33,4 @@ C {lab_pin.sym} 920 -30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 920 30 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l22 lab=vss}
-T {end dummy, tied off} 960 -20 0 0 0.2 0.2 {}
+T {end dummy on a diffusion of its own, every pin on vss} 960 -20 0 0 0.2 0.2 {}

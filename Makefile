@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all build layout sim test pytest signoff pending clean
+.PHONY: all build layout render sim test pytest signoff pending clean
 all: build
 
 build: $(NETLISTS) cosim layout
@@ -34,6 +35,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
 	@grep -q '^drc errors: 0$$' build/layout/$*/magic.log || { echo "$@: Magic DRC errors, see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
+
+# the PNGs in doc/ are committed, so this runs by hand after a layout changes
+render: layout
+	$(KLAYOUT_PYTHON) doc/render_layout.py build/layout doc
 
 sim: build
 	signoff sim signoff/lenif.toml function --corner tt

@@ -134,3 +134,32 @@ Input current that kept falling after the last step
 
 Icarus behind a rejected step
    d_cosim cannot take Icarus back when ngspice rejects a time step, and logs a time reversal. In the 1 uA half of the decision bench this happens a few times a run, 50 ps to 85 ps each, when ``valid`` falls. A reversal that short moves an input edge by as much, so the bench counts and prints them and fails only on one longer than 1 ns.
+
+Layout
+------
+
+Each drawn leaf is a Magic script in ``layout/``, built by ``make layout`` into ``build/layout/`` and judged by ``signoff run signoff/lenif_core.toml`` on its capacitance-only extraction. Side runs that simulate the drawn leaves inside the whole circuit use a copy of ``signoff/lenif.toml`` whose ``[[cell]]`` entries give lenif_cint and lenif_comp_pair their layout.
+
+MIM units above 30 um
+   The kit's Magic procedure for cap_mim_m3_1 cuts any side above 30 um to 30 um with only a line on standard error, so the four 31 um by 32 um units of Cint would have been drawn 9.3% short and refused by LVS. Cint is now eight units of the packet capacitor's 22.4 um square, 8.14 pF at tt against 8.03 pF before. The function bench at tt on the schematic reads a rate ratio of 9.789 (197.12 kHz and 1929.5 kHz) against 9.790 (197.09 kHz and 1929.6 kHz) before.
+
+Metal4 over a MIM counted again
+   Magic's sky130A extraction keeps the MIM layers out of the metal planes' order, so metal4 over metal3 inside each capacitor is extracted as wiring capacitance on top of the device, although the top plate screens it. Extracted Cint reads 370.6 fF (4.5%) above the kit's eight units at every corner, which is 84 aF/um2 over the 22 um square of metal4 on each unit plus its edges. In a probe of one 22.4 um unit, a contact coverage of 30% (``ccov 30``) cut the added capacitance from 44.7 fF to 15.5 fF with no DRC error. Cint keeps the kit's full coverage, because 4.5% of Cint moves the dip and the loop time constant by under 1%. The packet capacitor sets the gain one to one, so its extraction must be compared with its schematic before a gain shift is trusted.
+
+Cint row across the cap corners
+   The kit's cap corners move the MIM capacitance per area by +11.5% and -11.1% (2.231 and 1.778 fF/um2 against 2.00), so no row on Cint's absolute value within a few percent holds at ss_cold and ff_hot. The core bench compares the drawn leaf with eight kit units at the same corner instead. The ratio is 1.0455, 1.0405 and 1.0516 at tt, ss_cold and ff_hot, and extracted Cint is 8.51, 9.52 and 7.55 pF.
+
+End dummies of the input pair
+   ABBA on one diffusion puts ``drain_int`` at both row ends, so a dummy that shared an end would have to be tied to ``drain_int`` and would load one latch node only. Each dummy has a diffusion of its own, 0.3 um from the row, with every pin on ``vss``. ``drain_int`` still has both end diffusions against the one middle diffusion of ``drain_th``. With the stage's diode loads the core bench reads 8.60 fF and 7.72 fF at the two drains at tt, against 6.47 fF and 6.82 fF on the schematic. In a side run of the comparator block bench at tt with the extracted pair, the release at 5 mV of overdrive took 89.2 ns against 87.3 ns on the schematic, and the hysteresis stayed at 5.57 mV.
+
+Gate contacts on both sides of the pair
+   With L = 0.25 um the generator alternates the gate contacts of the four fingers between bottom and top, so each input has one contact on each side of the row. Each input is collected on metal2 on both sides, and the two sides are joined by a metal3 strap at one row end (``vint`` on the left, ``vth`` on the right).
+
+Offset row on a capacitance-only extraction
+   Extraction with ``parasitics = "c"`` adds no resistance, so the drawn pair's DC offset is zero by construction at every corner. The offset row catches a missing or miswired finger, not a gradient or a resistive drop.
+
+Operating-point figures lost to the next analysis
+   The first core pair deck computed its balance figures after the ``op`` and printed them after the ``dc`` sweep, whose new plot no longer holds the ``op`` vectors, so every figure failed with "no such variable". Each analysis now prints its own figures before the next one starts.
+
+Drawn leaves in the whole circuit
+   In side runs at tt with both drawn leaves extracted, the function bench read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic.

@@ -141,7 +141,7 @@ Layout
 Each drawn leaf is a Magic script in ``layout/``, built by ``make layout`` into ``build/layout/`` and judged by ``signoff run signoff/lenif_core.toml`` on its capacitance-only extraction. Side runs that simulate the drawn leaves inside the whole circuit use a copy of ``signoff/lenif.toml`` whose ``[[cell]]`` entries give lenif_cint and lenif_comp_pair their layout.
 
 MIM units above 30 um
-   The kit's Magic procedure for cap_mim_m3_1 cuts any side above 30 um to 30 um with only a line on standard error, so the four 31 um by 32 um units of Cint would have been drawn 9.3% short and refused by LVS. Cint is now eight units of the packet capacitor's 22.4 um square, 8.14 pF at tt against 8.03 pF before. The function bench at tt on the schematic reads a rate ratio of 9.789 (197.12 kHz and 1929.5 kHz) against 9.790 (197.09 kHz and 1929.6 kHz) before.
+   The kit's Magic procedure for cap_mim_m3_1 cuts any side above 30 um to 30 um with only a line on standard error, so the four 31 um by 32 um units of Cint would have been drawn 9.3% short and refused by LVS. Cint is now eight units of the packet capacitor's 22.4 um square, 8.14 pF at tt by the kit's model against 8.03 pF for the old units. The function bench at tt on the schematic reads a rate ratio of 9.789 (197.12 kHz and 1929.5 kHz) against 9.790 (197.09 kHz and 1929.6 kHz) before.
 
 Metal4 over a MIM counted again
    Magic's sky130A extraction keeps the MIM layers out of the metal planes' order, so metal4 over metal3 inside each capacitor is extracted as wiring capacitance on top of the device, although the top plate screens it. Extracted Cint reads 370.6 fF (4.5%) above the kit's eight units at every corner, which is 84 aF/um2 over the 22 um square of metal4 on each unit plus its edges. In a probe of one 22.4 um unit, a contact coverage of 30% (``ccov 30``) cut the added capacitance from 44.7 fF to 15.5 fF with no DRC error. Cint keeps the kit's full coverage, because 4.5% of Cint moves the dip and the loop time constant by under 1%. The packet capacitor sets the gain one to one, so its extraction must be compared with its schematic before a gain shift is trusted.

@@ -1,5 +1,3 @@
-"""Render a PNG of each drawn leaf from its built GDS, with the PDK's layer colours."""
-
 import os
 import sys
 from pathlib import Path

@@ -40,7 +40,7 @@ load lenif_cint
 set side 22.4
 set pitch_x 25.46
 set pitch_y 24.0
-set half [expr {$side / 2}]
+set half [expr {$side / 2.0}]
 lassign [plate_x $side] plate_left plate_right
 lassign [strip_x $side] strip_left strip_right
 set plate_centre [expr {($plate_left + $plate_right) / 2}]
@@ -78,13 +78,13 @@ for {set column 0} {$column < 4} {incr column} {
 
 # 1 pF load beside the array, top plate on vint, bottom plate on vss
 set load_side 22
-set load_x [expr {3 * $pitch_x + ($side + 1.86) / 2 + 1.2 + ($load_side + 1.86) / 2}]
+set load_x [expr {3 * $pitch_x + ($side + 1.86) / 2.0 + 1.2 + ($load_side + 1.86) / 2.0}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 load w $load_side l $load_side
 place load $load_x 0
 lassign [plate_x $load_side] load_left load_right
 set x [expr {$load_x + ($load_left + $load_right) / 2}]
-rect [expr {$x - 1}] [expr {-$half - 2.2}] [expr {$x + 1}] [expr {-$load_side / 2 + 0.3}]
+rect [expr {$x - 1}] [expr {-$half - 2.2}] [expr {$x + 1}] [expr {-$load_side / 2.0 + 0.3}]
 paint m4
 set vint_bus [list [expr {-$pitch_x / 2}] [expr {-$half - 2.2}] [expr {$x + 1}] [expr {-$half - 1.2}]]
 rect {*}$vint_bus
@@ -92,7 +92,7 @@ paint m4
 
 # substrate tap beside the load, stacked up to its bottom plate
 lassign [strip_x $load_side] load_strip_left load_strip_right
-set tap_x [expr {$load_x + ($load_side + 1.86) / 2 + 1.0}]
+set tap_x [expr {$load_x + ($load_side + 1.86) / 2.0 + 1.0}]
 rect [expr {$load_x + $load_strip_left}] -1.2 [expr {$tap_x + 0.7}] 1.2
 paint m3
 rect [expr {$tap_x - 0.5}] -0.5 [expr {$tap_x + 0.5}] 0.5

@@ -161,5 +161,9 @@ Offset row on a capacitance-only extraction
 Operating-point figures lost to the next analysis
    The first core pair deck computed its balance figures after the ``op`` and printed them after the ``dc`` sweep, whose new plot no longer holds the ``op`` vectors, so every figure failed with "no such variable". Each analysis now prints its own figures before the next one starts.
 
+Bottom plates on vint at the slow corner
+   The drawn Cint puts 123.5 fF more on ``vint`` to ``vss`` than its schematic: about 85 fF of metal3 bottom plate over the substrate, and about 40 fF of the load's metal4 over metal3 counted again. In side runs at ss_cold with the extracted Cint, the dump block bench read a packet change of -0.1007% for a dump 20% longer, against -0.063% on the schematic and a limit of 0.1%. Lumped copies of the schematic located the cause. With only the 123.5 fF on ``vint`` it read -0.102%, and with the parts counted again taken out (45 fF on Cint, 84.5 fF on ``vint``) it read -0.091%. A drawn load of 21 um square (0.90 pF by the kit's model), which with its bottom plates keeps ``vint`` near the schematic's value, read -0.070%, with a worst residual of 1.403% and a virtual ground error of 3.22 mV at ss_cold in the linearity bench, against 1.406% and 2.84 mV with the 22 um load. A contact coverage of 30% on every unit read -0.095%. The load is still 22 um square. This is open.
+   A first 21 um load came out unconnected, because Tcl divides two integers to an integer, so its top-plate stub stopped 0.4 um short of the plate. Every half size in the script is now taken with ``/ 2.0``.
+
 Drawn leaves in the whole circuit
-   In side runs at tt with both drawn leaves extracted, the function bench read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic.
+   In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.

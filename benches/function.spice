@@ -14,7 +14,7 @@ vpre_source vpre_ideal vss 0.15
 rpre vpre_ideal vpre 100
 
 * input: 1:100 sense mirror with a 10 V Early voltage, 1 us ramps
-vset iset vss pwl(0 0 0.5u 0 1.5u 100n 101.5u 100n 102.5u 1u 125u 1u)
+vset iset vss pwl(0 0 0.5u 0 1.5u 100n 61.5u 100n 62.5u 1u 80u 1u)
 bin vss iin i = v(iset) * (1 + (0.65 - v(iin)) / 10)
 cin iin vss 0.5p
 
@@ -29,7 +29,7 @@ cpulse pulse vss 20f
 
 .control
 save iset pulse xdut.fire iin vref vdd vsupply#branch
-tran 10n 125u 0 20n
+tran 10n 80u 0 20n
 let fire = v(xdut.fire)
 let idd = -i(vsupply)
 set wr_singlescale

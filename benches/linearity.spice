@@ -8,7 +8,7 @@ set wr_vecnames
 save iset pulse xdut.fire iin vref vdd
 
 * the maximum step scales with the period, since trip timing drops out of the rate
-tran 10n 24u 0 20n
+tran 10n 13u 0 20n
 let fire = v(xdut.fire)
 wrdata linearity_1u.txt iset pulse fire iin vref vdd
 

@@ -175,7 +175,8 @@ def plateaus(time, current, rtol=PLATEAU_RTOL):
     return found
 
 
-def plateau_rate(edges, plateau):
+def plateau_rate(edges, plateau, settle=0.0):
+    """Mean rate over whole intervals after lock, starting no earlier than settle after the plateau starts."""
     inside = edges[(edges >= plateau.start) & (edges <= plateau.end)]
     intervals = np.diff(inside)
     if len(intervals) < MIN_INTERVALS:
@@ -189,7 +190,9 @@ def plateau_rate(edges, plateau):
     lock = int(off[-1]) + 1 if len(off) else 0
     lock_time = float(inside[lock] - plateau.start)
 
-    first = lock + (len(intervals) - lock) % 2
+    settled_from = int(np.searchsorted(inside, plateau.start + settle))
+    start = max(lock, settled_from)
+    first = start + (len(intervals) - start) % 2
     window = intervals[first:]
     if len(window) < MIN_INTERVALS:
         raise MeasureError(

@@ -12,6 +12,10 @@ SETPOINTS = {"300p": 300e-12, "1n": 1e-9, "10n": 10e-9, "100n": 100e-9, "1u": 1e
 SETPOINT_MATCH = 0.01
 VINT_RANGE = (0.5, 1.2)
 
+# after a step to 1 uA the intervals still lengthen by about 0.3% over 5 us, inside
+# the lock tolerance, so rate windows start no earlier than this into a plateau
+SETTLE = 5e-6
+
 
 class Figures:
     def __init__(self, stream):
@@ -70,7 +74,7 @@ def rate_plateaus(table, labels, figures):
     rates, unpaired, extra = {}, {}, {}
     for label in labels:
         plateau = find_plateau(found, label)
-        rate = measure.plateau_rate(pulse_edges, plateau)
+        rate = measure.plateau_rate(pulse_edges, plateau, SETTLE)
         tripped, crossings = trips(fire_edges, pulse_edges, rate)
         packets = measure.count_between(pulse_edges, rate.first, rate.last)
         figures.put(f"rate_{label}_khz", rate.rate / 1e3)

@@ -143,6 +143,26 @@ def test_odd_count_drops_earliest_interval():
     assert rate.interval_ratio == pytest.approx(4.95 / 5.05)
 
 
+def test_rate_window_waits_for_the_settle_time():
+    periods = [1.02e-6, 1.01e-6, 1.005e-6] + [1e-6] * 12
+    edges = edges_from_periods(1e-6, periods)
+    plateau = Plateau(0.0, 100e-6, 1e-6)
+    loose = measure.plateau_rate(edges, plateau)
+    settled = measure.plateau_rate(edges, plateau, settle=4e-6)
+    assert loose.first == pytest.approx(edges[1])
+    assert settled.first == pytest.approx(edges[3])
+    assert settled.rate == pytest.approx(1e6, rel=1e-9)
+    assert settled.intervals == 12
+    assert settled.lock_time == loose.lock_time
+    assert loose.rate < settled.rate
+
+
+def test_settle_time_past_the_plateau_fails():
+    edges = edges_from_periods(0.0, [1e-6] * 12)
+    with pytest.raises(MeasureError, match="after lock"):
+        measure.plateau_rate(edges, Plateau(0.0, 1e-3, 1e-6), settle=6e-6)
+
+
 def test_edges_outside_plateau_are_ignored():
     edges = edges_from_periods(0.0, [1e-6] * 30)
     rate = measure.plateau_rate(edges, Plateau(5.5e-6, 20.5e-6, 1e-6))

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -30,6 +31,11 @@ def on_grid(grid, points):
     return np.interp(grid, times, values)
 
 
+def settled_index(rate):
+    """Index of the first edge in the rate window: after lock and no earlier than post.SETTLE."""
+    return max(len(LOCK_STRETCH), math.ceil(post.SETTLE * rate - 0.45))
+
+
 def rate_record(plateaus, extra_trip=None, late_last=False, double_crossing=None):
     """Plateaus as (current, rate, vg, idd); rate None leaves a plateau with two packets only.
 
@@ -44,7 +50,8 @@ def rate_record(plateaus, extra_trip=None, late_last=False, double_crossing=None
         idd[now + 0.5e-6] = 20e-6
         start = now + 1e-6
         period = 1 / rate if rate else 1e-6
-        stretch = LOCK_STRETCH + (1.0,) * STEADY if rate else (1.0, 1.0)
+        settling = settled_index(rate) - len(LOCK_STRETCH) if rate else 0
+        stretch = LOCK_STRETCH + (1.0,) * (settling + STEADY) if rate else (1.0, 1.0)
         edges = start + period * (0.3 + np.concatenate(([0.0], np.cumsum(stretch))))
         end = edges[-1] + 0.5 * period
 
@@ -261,7 +268,7 @@ def test_linearity_counts_a_trip_without_packet(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("doubled", ["1n", "1u"])
 def test_linearity_counts_a_double_crossing_of_fire(tmp_path, monkeypatch, capsys, doubled):
     for label, current in [("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6)]:
-        double = len(LOCK_STRETCH) + 4 if label == doubled else None
+        double = settled_index(2e12 * current) + 4 if label == doubled else None
         columns = rate_record([(current, 2e12 * current, 0.0, 6e-6)], double_crossing=double)
         write_table(tmp_path / f"linearity_{label}.txt", columns)
     code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)

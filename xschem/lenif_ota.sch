@@ -11,12 +11,12 @@ C {ipin.sym} -200 -240 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -200 -220 0 0 {name=p5 lab=vref}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=iin}
 C {opin.sym} -200 -180 0 0 {name=p7 lab=vint}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail W=176 L=2 nf=88 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail W=184 L=2 nf=92 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l11 lab=vss}
-T {tail 4.4 uA, 88 bias units} 60 -20 0 0 0.2 0.2 {}
+T {tail 4.6 uA, 92 bias units} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1a W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l12 lab=dy}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=vref}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l56 lab=vint}
 C {lab_pin.sym} 580 400 0 0 {name=l57 lab=vcn}
 C {lab_pin.sym} 620 430 0 0 {name=l58 lab=ny}
 C {lab_pin.sym} 620 400 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M7a W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M7a W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l60 lab=nx}
 C {lab_pin.sym} 180 600 0 0 {name=l61 lab=xd}
 C {lab_pin.sym} 220 630 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l63 lab=vss}
-T {output mirror, long L for rout} 260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M7b W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output mirror, short L keeps the gate load at xd light} 260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M7b W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l64 lab=ny}
 C {lab_pin.sym} 580 600 0 0 {name=l65 lab=xd}
 C {lab_pin.sym} 620 630 0 0 {name=l66 lab=vss}
@@ -131,31 +131,53 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l93 lab=dy}
 C {lab_pin.sym} 1820 -370 0 0 {name=l94 lab=by}
 C {lab_pin.sym} 1820 -400 0 0 {name=l95 lab=vdd}
 T {output boost, short L keeps dy light} 1860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M14b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M14b W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l96 lab=by}
 C {lab_pin.sym} 1780 -200 0 0 {name=l97 lab=fx}
 C {lab_pin.sym} 1820 -170 0 0 {name=l98 lab=fy}
 C {lab_pin.sym} 1820 -200 0 0 {name=l99 lab=vdd}
-T {switch, short L so it opens early in a dip} 1860 -220 0 0 0.2 0.2 {}
+T {switch, short L so it opens early in a dip, W = 1.5 trims the overshoot} 1860 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=M3c W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l101 lab=dx}
 C {lab_pin.sym} 2220 -370 0 0 {name=l102 lab=bx}
 C {lab_pin.sym} 2220 -400 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M14a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M14a W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 0 {name=l104 lab=bx}
 C {lab_pin.sym} 2180 -200 0 0 {name=l105 lab=fy}
 C {lab_pin.sym} 2220 -170 0 0 {name=l106 lab=fx}
 C {lab_pin.sym} 2220 -200 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -430 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 2580 -400 0 0 {name=l109 lab=fx}
 C {lab_pin.sym} 2620 -370 0 0 {name=l110 lab=fx}
 C {lab_pin.sym} 2620 -400 0 0 {name=l111 lab=vdd}
 T {fold clamps, off at rest: a collapsed fold node held the boost on} 2660 -420 0 0 0.2 0.2 {}
-T {past the dip, L = 0.5 stops it near 0.8 V where the boost still conducts} 2660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {past the dip, L = 1 lets the boost run a little longer, which evens the dump settling over corners} 2660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l113 lab=fy}
 C {lab_pin.sym} 2620 -170 0 0 {name=l114 lab=fy}
 C {lab_pin.sym} 2620 -200 0 0 {name=l115 lab=vdd}
+T {wiring estimates, removed when the leaf is drawn} 1000 520 0 0 0.2 0.2 {}
+C {capa.sym} 1000 600 0 0 {name=Cwire_dx m=1 value=10f}
+C {lab_pin.sym} 1000 570 0 0 {name=l132 lab=dx}
+C {lab_pin.sym} 1000 630 0 0 {name=l133 lab=vss}
+C {capa.sym} 1120 600 0 0 {name=Cwire_dy m=1 value=10f}
+C {lab_pin.sym} 1120 570 0 0 {name=l134 lab=dy}
+C {lab_pin.sym} 1120 630 0 0 {name=l135 lab=vss}
+C {capa.sym} 1240 600 0 0 {name=Cwire_fx m=1 value=10f}
+C {lab_pin.sym} 1240 570 0 0 {name=l136 lab=fx}
+C {lab_pin.sym} 1240 630 0 0 {name=l137 lab=vss}
+C {capa.sym} 1360 600 0 0 {name=Cwire_fy m=1 value=10f}
+C {lab_pin.sym} 1360 570 0 0 {name=l138 lab=fy}
+C {lab_pin.sym} 1360 630 0 0 {name=l139 lab=vss}
+C {capa.sym} 1480 600 0 0 {name=Cwire_xd m=1 value=3f}
+C {lab_pin.sym} 1480 570 0 0 {name=l140 lab=xd}
+C {lab_pin.sym} 1480 630 0 0 {name=l141 lab=vss}
+C {capa.sym} 1600 600 0 0 {name=Cwire_nx m=1 value=3f}
+C {lab_pin.sym} 1600 570 0 0 {name=l142 lab=nx}
+C {lab_pin.sym} 1600 630 0 0 {name=l143 lab=vss}
+C {capa.sym} 1720 600 0 0 {name=Cwire_ny m=1 value=3f}
+C {lab_pin.sym} 1720 570 0 0 {name=l144 lab=ny}
+C {lab_pin.sym} 1720 630 0 0 {name=l145 lab=vss}

@@ -159,6 +159,28 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l113 lab=fy}
 C {lab_pin.sym} 2620 -170 0 0 {name=l114 lab=fy}
 C {lab_pin.sym} 2620 -200 0 0 {name=l115 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mdummy_left W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l116 lab=tail}
+C {lab_pin.sym} -20 800 0 0 {name=l117 lab=tail}
+C {lab_pin.sym} 20 830 0 0 {name=l118 lab=tail}
+C {lab_pin.sym} 20 800 0 0 {name=l119 lab=vss}
+T {input row end dummies, one 10 um finger each, on the tail diffusion they share} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mdummy_right W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l120 lab=tail}
+C {lab_pin.sym} 580 800 0 0 {name=l121 lab=tail}
+C {lab_pin.sym} 620 830 0 0 {name=l122 lab=tail}
+C {lab_pin.sym} 620 800 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mdummy_mirror_left W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} -20 -600 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 20 -570 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 20 -600 0 0 {name=l127 lab=vdd}
+T {mirror row end dummies, one finger each, on vdd} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=Mdummy_mirror_right W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 580 -600 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 620 -570 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 620 -600 0 0 {name=l131 lab=vdd}
 T {wiring estimates, removed when the leaf is drawn} 1000 520 0 0 0.2 0.2 {}
 C {capa.sym} 1000 600 0 0 {name=Cwire_dx m=1 value=10f}
 C {lab_pin.sym} 1000 570 0 0 {name=l132 lab=dx}

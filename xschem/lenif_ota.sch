@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l11 lab=vss}
-T {tail 4.6 uA, 92 bias units} 60 -20 0 0 0.2 0.2 {}
+T {tail 4.1 uA at tt, 92 bias units} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1a W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l12 lab=dy}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=vref}

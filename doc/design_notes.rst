@@ -47,6 +47,18 @@ Late boost switch
 Block bench stall at the slow corner
    With the real bias and the boost, the block bench's transient stopped at ss_cold with "timestep too small" at reltol 1e-5. The transient of that bench runs at reltol 1e-4.
 
+Margins lost to inner wire loads
+   With estimated wire loads of 10 fF on ``dx``, ``dy``, ``fx`` and ``fy`` and 3 fF on ``xd``, ``nx`` and ``ny``, the phase margin with Cp off fell to 56.1, 57.0 and 55.1 degrees at tt, ss_cold and ff_hot, and the packet moved by 0.173% at ff_hot for a dump 20% longer. The output mirror M7 (W = 8 um, L = 2 um) put about 165 fF of gate on ``xd``, the largest single load in the loop. At W = 2 um and L = 0.5 um, with fold clamps of L = 1 um, boost switches of W = 1.5 um and four more tail units, the margin with Cp off is 62.6, 63.3 and 61.8 degrees and the packet change is +0.003%, -0.051% and +0.030%. The supply current at 1 uA rose by 0.30 uA at tt.
+
+Light cross mirrors
+   Cross mirrors of L = 0.5 um at the same W/L raised the margin with Cp off to 61.1 degrees at ff_hot, but Gm fell to 78.5 uS at ss_cold and the packet moved by -0.115% there. They were not kept.
+
+Dump residual of the loop's own ringing
+   The packet change for a longer dump is the tail of the overshoot after the dip, negative at ss_cold and positive at ff_hot. Holding ``vcn`` and ``vcp`` stiff changed it by under 0.01%, so it is not the cascode bias. The clamp length, boost width, switch width and M7 length move every corner the same way. M7 at L = 1 um and W = 4 um gave +0.091% at ff_hot, a clamp of L = 2 um gave +0.122% at tt, cascodes of W = 16 um took the margin to 54.1 degrees at ff_hot, and 96 tail units cost 0.63 uA at tt.
+
+Block bench stall with end dummies
+   With the end dummies of the input and mirror rows in, the block bench's transient stopped at tt with "timestep too small" at the dump's falling edge. Raising reltol or the maximum step, or Gear integration, did not clear it. The transient runs with abstol 1e-13, and the ss_cold and ff_hot figures are unchanged to five digits.
+
 Comparator
 ----------
 

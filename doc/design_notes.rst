@@ -138,7 +138,7 @@ Icarus behind a rejected step
 Layout
 ------
 
-Each drawn leaf is a Magic script in ``layout/``, built by ``make layout`` into ``build/layout/`` and judged by ``signoff run signoff/lenif_core.toml`` on its capacitance-only extraction. Side runs that simulate the drawn leaves inside the whole circuit use a copy of ``signoff/lenif.toml`` whose ``[[cell]]`` entries give lenif_cint and lenif_comp_pair their layout.
+Each drawn leaf is a Magic script in ``layout/``, built by ``make layout`` into ``build/layout/`` and judged by ``signoff run signoff/lenif_core.toml`` on its capacitance-only extraction. Side runs that simulate the drawn leaves inside the whole circuit use a copy of ``signoff/lenif.toml`` whose ``[[cell]]`` entries give the drawn leaves their layout.
 
 MIM units above 30 um
    The kit's Magic procedure for cap_mim_m3_1 cuts any side above 30 um to 30 um with only a line on standard error, so the four 31 um by 32 um units of Cint would have been drawn 9.3% short and refused by LVS. Cint is now eight units of the packet capacitor's 22.4 um square, 8.14 pF at tt by the kit's model against 8.03 pF for the old units. The function bench at tt on the schematic reads a rate ratio of 9.789 (197.12 kHz and 1929.5 kHz) against 9.790 (197.09 kHz and 1929.6 kHz) before.
@@ -164,6 +164,21 @@ Operating-point figures lost to the next analysis
 Bottom plates on vint at the slow corner
    The drawn Cint puts 123.5 fF more on ``vint`` to ``vss`` than its schematic: about 85 fF of metal3 bottom plate over the substrate, and about 40 fF of the load's metal4 over metal3 counted again. In side runs at ss_cold with the extracted Cint, the dump block bench read a packet change of -0.1007% for a dump 20% longer, against -0.063% on the schematic and a limit of 0.1%. Lumped copies of the schematic located the cause. With only the 123.5 fF on ``vint`` it read -0.102%, and with the parts counted again taken out (45 fF on Cint, 84.5 fF on ``vint``) it read -0.091%. A drawn load of 21 um square (0.90 pF by the kit's model), which with its bottom plates keeps ``vint`` near the schematic's value, read -0.070%, with a worst residual of 1.403% and a virtual ground error of 3.22 mV at ss_cold in the linearity bench, against 1.406% and 2.84 mV with the 22 um load. A contact coverage of 30% on every unit read -0.095%. The load is still 22 um square. This is open.
    A first 21 um load came out unconnected, because Tcl divides two integers to an integer, so its top-plate stub stopped 0.4 um short of the plate. Every half size in the script is now taken with ``/ 2.0``.
+
+Tcl command names in a layout script
+   The first packet script named its finger procedure ``switch``, which replaced Tcl's own command, so the kit's device procedures, which use ``switch``, stopped at the first device with "wrong # args". The procedure is now ``finger``, and no procedure in a layout script takes the name of a Tcl command.
+
+Gate contacts on one side
+   Every finger of lenif_packet has its gate contact on one side only (``topc 0`` or ``botc 0``), so that its diffusions can be wired from the other side. Without the second contact the generator centres the cell on what remains, which moves the diffusion 0.155 um off the cell's centre, so the script places each finger by the lower edge of its diffusion. The two dump fingers share the ``middle`` diffusion. Their gate pads, both on ``ph2``, are then 0.11 um apart, under the poly and local interconnect spacing, so the gap is filled on poly, local interconnect and metal1.
+
+Packet capacitor stray
+   The extracted lenif_packet carries 17.9 fF of wiring from ``cp`` to ``vss``, 1.1 fF from ``cp`` to other nets and 2.3 fF on ``middle``. With a contact coverage of 30% (``ccov 30``), about 15.5 fF of the 17.9 fF is metal4 over the bottom plate counted again. The core bench reads a packet ratio of 1.0131, 1.0171 and 1.0091 at tt, ss_cold and ff_hot on the extracted cell, against 0.9929, 0.9984 and 0.9929 on the schematic. Coverages of 20% and 10% were also drawn DRC clean and gave 13.6 fF and 9.2 fF, and 10% read 1.0045 at tt. The cell keeps 30%.
+
+Junction area of a device with drain and source on one net
+   Each canceller has drain and source on one net and its gate on ``ph1_b`` or ``ph2_b``, so the sign-off LVS keeps it, and netgen matches all eight devices of lenif_packet. Magic's netlist gives the second terminal of such a device the whole net's diffusion area and perimeter, on top of what the other terminals on that net carry. The canceller on ``cp`` has 1.74 um2 and 14.32 um on its source where 0.145 um2 and 1.58 um are drawn, and those on ``middle`` and ``iin`` are counted the same way. With the drawn values written back in a copy of the extracted netlist, the packet at tt fell by 1.14 fC (0.23%). The sign-off netlist is used as Magic writes it.
+
+Drawn packet cell in the whole circuit
+   In side runs with only lenif_packet extracted, the function bench at tt read 193.15 kHz and 1890.7 kHz, a rate ratio of 9.789 and 10.99 uA of supply current, against 197.12 kHz, 1929.5 kHz, 9.789 and 11.01 uA on the schematic. Both rates fall by 2.0%, because the stray on ``cp`` adds to the packet. The dump block bench read packet changes of -0.002%, -0.076% and +0.063% at tt, ss_cold and ff_hot, against +0.003%, -0.063% and +0.070% on the schematic.
 
 Drawn leaves in the whole circuit
    In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.

@@ -174,7 +174,7 @@ Operating-point figures lost to the next analysis
    The first core pair deck computed its balance figures after the ``op`` and printed them after the ``dc`` sweep, whose new plot no longer holds the ``op`` vectors, so every figure failed with "no such variable". Each analysis now prints its own figures before the next one starts.
 
 Bottom plates on vint at the slow corner
-   The drawn Cint puts 123.5 fF more on ``vint`` to ``vss`` than its schematic: about 85 fF of metal3 bottom plate over the substrate, and about 40 fF of the load's metal4 over metal3 counted again. In side runs at ss_cold with the extracted Cint, the dump block bench read a packet change of -0.1007% for a dump 20% longer, against -0.063% on the schematic and a limit of 0.1%. Lumped copies of the schematic located the cause. With only the 123.5 fF on ``vint`` it read -0.102%, and with the parts counted again taken out (45 fF on Cint, 84.5 fF on ``vint``) it read -0.091%. A drawn load of 21 um square (0.90 pF by the kit's model), which with its bottom plates keeps ``vint`` near the schematic's value, read -0.070%, with a worst residual of 1.403% and a virtual ground error of 3.22 mV at ss_cold in the linearity bench, against 1.406% and 2.84 mV with the 22 um load. A contact coverage of 30% on every unit read -0.095%. The load is still 22 um square. This is open.
+   The drawn Cint puts 123.5 fF more on ``vint`` to ``vss`` than its schematic: about 85 fF of metal3 bottom plate over the substrate, and about 40 fF of the load's metal4 over metal3 counted again. In side runs at ss_cold with the extracted Cint, the dump block bench read a packet change of -0.1007% for a dump 20% longer, against -0.063% on the schematic and a limit of 0.1%. Lumped copies of the schematic located the cause. With only the 123.5 fF on ``vint`` it read -0.102%, and with the parts counted again taken out (45 fF on Cint, 84.5 fF on ``vint``) it read -0.091%. A drawn load of 21 um square (0.90 pF by the kit's model), which with its bottom plates keeps ``vint`` near the schematic's value, read -0.070%, with a worst residual of 1.403% and a virtual ground error of 3.22 mV at ss_cold in the linearity bench, against 1.406% and 2.84 mV with the 22 um load. A contact coverage of 30% on every unit read -0.095%. The load is now 21 um square. With the OTA's inner wire loads and its restored margins, and lenif_cint, lenif_packet and lenif_comp_pair extracted, the dump block bench reads -0.024%, -0.069% and +0.007% at tt, ss_cold and ff_hot, and the ota bench reads phase margins with Cp on and off of 72.7 and 63.2 degrees at tt, 74.5 and 63.7 at ss_cold, and 71.6 and 62.5 at ff_hot.
    A first 21 um load came out unconnected, because Tcl divides two integers to an integer, so its top-plate stub stopped 0.4 um short of the plate. Every half size in the script is now taken with ``/ 2.0``.
 
 Tcl command names in a layout script

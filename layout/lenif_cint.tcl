@@ -76,8 +76,8 @@ for {set column 0} {$column < 4} {incr column} {
     paint m4
 }
 
-# 1 pF load beside the array, top plate on vint, bottom plate on vss
-set load_side 22
+# load beside the array, top plate on vint, bottom plate on vss
+set load_side 21
 set load_x [expr {3 * $pitch_x + ($side + 1.86) / 2.0 + 1.2 + ($load_side + 1.86) / 2.0}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 load w $load_side l $load_side

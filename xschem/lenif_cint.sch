@@ -32,7 +32,7 @@ C {lab_pin.sym} 400 190 0 0 {name=l17 lab=vint}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 160 0 0 {name=C8 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 0 {name=l18 lab=iin}
 C {lab_pin.sym} 600 190 0 0 {name=l19 lab=vint}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C9 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C9 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l20 lab=vint}
 C {lab_pin.sym} 1000 30 0 0 {name=l21 lab=vss}
-T {1 pF load, shrinks the dip} 1040 -20 0 0 0.2 0.2 {}
+T {0.9 pF load, about 1 pF with the bottom plates of the units, shrinks the dip} 1040 -20 0 0 0.2 0.2 {}

@@ -21,13 +21,13 @@ wrdata range_100n.txt iset pulse fire vdd
 
 alterparam level=10n
 reset
-tran 10n 600u 0 200n
+tran 10n 600u 0 400n
 let fire = v(xdut.fire)
 wrdata range_10n.txt iset pulse fire vdd
 
 alterparam level=1n
 reset
-tran 10n 5.5m 0 1u
+tran 10n 5.5m 0 2u
 let fire = v(xdut.fire)
 wrdata range_1n.txt iset pulse fire vdd
 

@@ -15,7 +15,7 @@ wrdata range_1u.txt iset pulse fire vdd
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 70u 0 20n
+tran 10n 80u 0 20n
 let fire = v(xdut.fire)
 wrdata range_100n.txt iset pulse fire vdd
 

@@ -94,12 +94,30 @@ if release_s <= 0 or fire_s <= 0
   echo "fire moved before its step"
   quit 1
 end
+
+* 10% to 90% edges into the phase generator
+let low_rail = 0.1 * v(vdd)[0]
+let high_rail = 0.9 * v(vdd)[0]
+let fall_s = missing
+let rise_s = missing
+meas tran fall_s trig v(fire) val=$&high_rail fall=1 td=6.001u targ v(fire) val=$&low_rail fall=1 td=6.001u > /dev/null
+meas tran rise_s trig v(fire) val=$&low_rail rise=1 td=18.001u targ v(fire) val=$&high_rail rise=1 td=18.001u > /dev/null
+if fall_s = missing or rise_s = missing
+  echo "no whole output edge on a step"
+  quit 1
+end
+let fire_edge_ns = 1e9 * fall_s
+if rise_s > fall_s
+  let fire_edge_ns = 1e9 * rise_s
+end
+
 let release_delay_ns = 1e9 * release_s
 let fire_delay_ns = 1e9 * fire_s
 let idd_ua = -1e6 * idd_a
 let idd_fire_ua = -1e6 * idd_fire_a
 echo "release_delay_ns = $&release_delay_ns"
 echo "fire_delay_ns = $&fire_delay_ns"
+echo "fire_edge_ns = $&fire_edge_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_fire_ua = $&idd_fire_ua"
 quit 0

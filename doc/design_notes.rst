@@ -63,7 +63,14 @@ Hysteresis spread under mismatch
    With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by ``fire`` and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
 
 Double crossing of fire under mismatch
-   In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept. This is open. A buffer between the output stage and the generator's input, or stronger output devices, is the next step.
+   In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept.
+   The output stage now has three parts. The inverter on ``second`` draws its pull-up through a 0.5 uA limit, mirrored from a local pfet bias of one 50 nA unit from ``vbn``, so it switches near an nfet threshold of ``second`` (about 0.65 V against 0.88 V before) and its crossbar is bounded while ``second`` slews. Its output ``decided`` drives a Schmitt trigger whose input and feedback devices are long (L = 1 um and 2 um) to bound their crossbar on the limited rise, and an inverter drives ``fire``. The phase generator's kickback reaches only that driver. At 5 mV of overdrive the slower 10% to 90% edge of ``fire`` is 0.47, 0.56 and 0.44 ns at tt, ss_cold and ff_hot, against 11 ns to 24 ns before, the release delay is 82.3, 83.1 and 82.3 ns (87.3, 85.1 and 89.4 ns before), and the hysteresis is 5.70, 5.56 and 5.75 mV. Over twenty mismatch samples at each of the three corners the hysteresis spans 5.14 mV to 5.92 mV and the edge stays under 0.63 ns. The static current rose from 0.75 uA to 0.81 uA at tt. In side runs of the whole circuit at 1 uA with the comparator on its own supply, its current fell from 3.53 uA to 1.36 uA at ff_hot. The linearity bench at tt, ss_cold and ff_hot, and its first six mismatch samples at tt, give exactly one rising crossing of ``fire`` for each pulse at every plateau.
+
+Fast output edge into the first stage
+   With the Schmitt stage in place but ``Msteer_th`` still gated by ``fire``, the slow triangle of the comparator block bench gave four edges at tt and ss_cold. The sub-nanosecond edge of ``fire`` coupled through that device's gate-drain capacitance into ``drain_th`` by about 10 mV against the steering, and the first stage turned back while ``second`` hovered at the decision threshold. ``Msteer_th`` is now gated by ``decided``, ahead of the Schmitt trigger, whose edges are as slow as the old output's.
+
+Load on second
+   A Schmitt trigger on ``second`` itself, or an inverter of L = 1 um on it, loaded the slew-limited node and raised the release delay to 212 ns and 153 ns at tt. The devices added on ``second`` are of minimum size.
 
 Side decks without the kit's compatibility mode
    Plain ngspice without ``set ngbehavior=hsa`` read 5.19 mV of hysteresis where ``signoff sim`` read 6.00 mV. Tuning decks run through ``signoff sim``.

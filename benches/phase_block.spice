@@ -11,8 +11,9 @@ vbias_supply vdd_bias 0 {vdd}
 cvth vth vss 20f
 
 * request: idle after a started cycle, held from 1 us to 4 us, two single requests, then 2 MHz
+* The second single request rises over 100 ns, as a slow comparator edge would, to stress the hand-off.
 vrequest request 0 pwl(0 0 1u 0 1.005u {vdd} 4u {vdd} 4.005u 0 5u 0 5.005u {vdd} 5.1u {vdd} 5.105u 0
-+ 6.5u 0 6.505u {vdd} 6.6u {vdd} 6.605u 0
++ 6u 0 6.1u {vdd} 6.2u {vdd} 6.205u 0
 + 7u 0 7.005u {vdd} 7.1u {vdd} 7.105u 0 7.5u 0 7.505u {vdd} 7.6u {vdd} 7.605u 0
 + 8u 0 8.005u {vdd} 8.1u {vdd} 8.105u 0 8.5u 0 8.505u {vdd} 8.6u {vdd} 8.605u 0
 + 9u 0 9.005u {vdd} 9.1u {vdd} 9.105u 0 9.5u 0 9.505u {vdd} 9.6u {vdd} 9.605u 0)
@@ -34,7 +35,7 @@ xpacket vss vref vpre iin ph1 ph1_b ph2 ph2_b lenif_packet
 * the latch starts inside a cycle, so the first ph1 rise gives the recovery time
 .ic v(xphase.run_b)=0
 
-.save v(ph1) v(ph2) v(half) i(viin) i(vdut)
+.save v(fire) v(ph1) v(ph2) v(half) i(viin) i(vdut)
 .tran 0.2n 10u 0 1n
 
 .control
@@ -71,7 +72,7 @@ meas tran raw_supply avg i(vdut) from=$&raw_start to=$&raw_last > /dev/null
 meas tran raw_delivered integ i(viin) from=$&raw_start to=$&raw_next > /dev/null
 
 * single request at 5 us
-meas tran raw_single integ i(viin) from=4.8u to=6.4u > /dev/null
+meas tran raw_single integ i(viin) from=4.8u to=5.9u > /dev/null
 
 * 2 MHz requests, four whole periods
 meas tran raw_slow_start when v(ph1)=level fall=1 td=7.4u > /dev/null
@@ -81,6 +82,30 @@ meas tran raw_slow_supply avg i(vdut) from=$&raw_slow_start to=$&raw_slow_last >
 if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 < 0 | raw_next < 0 | raw_last < 0 | raw_supply > 0 | raw_delivered > 0 | raw_single > 0 | raw_slow_start < 0 | raw_slow_last < 0 | raw_slow_supply > 0
   echo "phase_block: a measure failed"
   quit 1
+end
+
+* trip to dump for each request that finds the generator ready
+compose request_starts values 4.9u 5.9u 6.9u 7.4u 7.9u 8.4u 8.9u 9.4u
+let trip_to_dump_s = 0
+let request = 0
+while request < length(request_starts)
+  let from = request_starts[request]
+  let raw_trip = -1
+  let raw_dump = -1
+  meas tran raw_trip when v(fire)=level rise=1 td=$&from > /dev/null
+  if raw_trip < 0
+    echo "phase_block: no request edge after $&from s"
+    quit 1
+  end
+  meas tran raw_dump when v(ph2)=level rise=1 td=$&raw_trip > /dev/null
+  if raw_dump < 0
+    echo "phase_block: no dump after the request at $&raw_trip s"
+    quit 1
+  end
+  if raw_dump - raw_trip > trip_to_dump_s
+    let trip_to_dump_s = raw_dump - raw_trip
+  end
+  let request = request + 1
 end
 
 let recover_ns = raw_recover * 1e9
@@ -95,6 +120,7 @@ let charge_single_pc = -raw_single * 1e12
 let idd_ua = -raw_supply * 1e6
 let slow_rate_mhz = 4e-6 / (raw_slow_last - raw_slow_start)
 let idd_2mhz_ua = -raw_slow_supply * 1e6
+let trip_to_dump_ns = trip_to_dump_s * 1e9
 echo "recover_ns = $&recover_ns"
 echo "gap1_ns = $&gap1_ns"
 echo "dump_ns = $&dump_ns"
@@ -107,6 +133,7 @@ echo "held_rate_mhz = $&held_rate_mhz"
 echo "idd_ua = $&idd_ua"
 echo "slow_rate_mhz = $&slow_rate_mhz"
 echo "idd_2mhz_ua = $&idd_2mhz_ua"
+echo "trip_to_dump_ns = $&trip_to_dump_ns"
 rusage everything
 quit 0
 .endc

@@ -98,7 +98,10 @@ Hold-off spread at the slow corner
    The hold-off tripped an nfet threshold from a PTAT current, so it spread 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold the busy time was 516 ns against 440 ns, and at ff_hot the comparator's release could end after the hold-off. The hold-off now runs a second 50 nA ramp from the closing of ``ph1`` against the same ``limit`` as the dump, with the timer comparator's tail switched between the two pairs. It spreads like the dump (1.30 and 0.75 times tt), the busy time at ss_cold is 437 ns, and the release ends 6 ns before the hold-off at ff_hot.
 
 Bistable idle run latch
-   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. Adding ``ph1_b`` to the latch's holding gate did not make the idle state unique, because ``ph1_b`` follows ``run`` through the loop (``run``, ``open1``, ``late1``, ``ph1_b``, ``run_b``). With the faster comparator it came back: at ss_cold four of 33 intervals at 1 uA formed 565 ns and 613 ns pairs, each started in one 1 ns step while ``fire`` sat at 0 V. At half the maximum step no pair formed, so the solver found the second state that the circuit allowed. A node ``spent``, held on a 2 um by 2 um MIM capacitor, is charged at the trip by ``done_b`` and emptied only by a request. While it is high it forces ``run_b`` high through a fourth input of the ``run_b`` NAND, so between packets the loop has one state. The generator draws 1.21 uA at 2 MHz at tt, 0.08 uA more than before. At ff_hot the whole oscillator's supply current at 1 uA rose by 0.86 uA, likely crossbar current in the new ``set`` inverter behind the comparator's slow edge. That corner is not bound by the supply row, and this is not yet mended.
+   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. Adding ``ph1_b`` to the latch's holding gate did not make the idle state unique, because ``ph1_b`` follows ``run`` through the loop (``run``, ``open1``, ``late1``, ``ph1_b``, ``run_b``). With the faster comparator it came back: at ss_cold four of 33 intervals at 1 uA formed 565 ns and 613 ns pairs, each started in one 1 ns step while ``fire`` sat at 0 V. At half the maximum step no pair formed, so the solver found the second state that the circuit allowed. A node ``spent``, held on a 2 um by 2 um MIM capacitor, is charged at the trip by ``done_b`` and emptied only by a request. While it is high it forces ``run_b`` high through a fourth input of the ``run_b`` NAND, so between packets the loop has one state. The generator draws 1.21 uA at 2 MHz at tt, 0.08 uA more than before. At ff_hot the whole oscillator's supply current at 1 uA rose by 0.86 uA. Side runs at that corner with the generator on its own supply read 2.80 uA at 2.2 MHz behind the slow comparator edge, where every request was lost once in the hand-off described below, and 2.11 uA behind the buffered edge.
+
+Request withdrawn before the latch held it
+   In one of twenty samples of a second mismatch draw of the linearity bench at tt, every packet at 1 uA started 145 ns after its trip instead of 23 ns. ``set_b`` fell only to 1.04 V and was back at ``vdd`` within 5 ns. ``run`` rose and pulled ``ph1`` down, and ``ph1_b`` then did two things at once. It enabled the ``run_b`` NAND, whose fourth input it was, and it cleared ``ready`` and so withdrew ``set_b``, one gate against a four-high stack. ``spent`` had been emptied and the hold-off ramp reset, but ``run`` fell back, so the hold-off ran again before the packet. Side runs at nominal devices lost every request this way, at 100 nA at tt with a 2 ns maximum step, and at 1 uA at ff_hot (101 ns from trip to dump). ``ph1_b`` is no longer an input of the ``run_b`` NAND, which the charged ``spent`` node already holds high between packets, and ``ph1`` now opens from ``run_b`` through a NAND with ``ph2_b`` instead of from ``run``. Everything that clears the request therefore follows ``run_b``, which falls only once ``run`` is high and ``spent`` is empty. The phase block bench now sends its second single request with a 100 ns rise. The old generator read 128, 33 and 96 ns from that request to ``ph2`` at tt, ss_cold and ff_hot, and the new one 25.8, 32.7 and 21.8 ns, of which the first gap is 18.6, 23.8 and 14.3 ns. Over twenty mismatch samples at tt it reads 25.0 ns to 29.3 ns.
 
 Gap tails that do not shorten the gap
    Four, six, ten and sixteen tail fingers gave gaps of 29.9, 27.4, 25.7 and 24.9 ns at tt, because the drain capacitance of the L = 2 um tail grows with its current. A small cascode (W = 0.42 um, L = 0.15 um, gate at ``vdd``) keeps that drain off the gap node and gives 18.7 ns with ten fingers. A shorter first gap does not shorten the busy time, because the dump timer starts when ``ph1`` opens.

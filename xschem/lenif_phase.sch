@@ -62,15 +62,9 @@ C {lab_pin.sym} 1580 0 0 0 {name=l35 lab=done_b}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN3B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=run_b_stack}
-C {lab_pin.sym} 1820 30 0 0 {name=l38 lab=run_b_hold}
+C {lab_pin.sym} 1820 30 0 0 {name=l38 lab=run_b_armed}
 C {lab_pin.sym} 1780 0 0 0 {name=l39 lab=run}
 C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN3C W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l41 lab=run_b_hold}
-C {lab_pin.sym} 2020 30 0 0 {name=l42 lab=run_b_armed}
-C {lab_pin.sym} 1980 0 0 0 {name=l43 lab=ph1_b}
-C {lab_pin.sym} 2020 0 0 0 {name=l44 lab=vss}
-T {holds run only while ph1 is open} 2000 45 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP3A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2220 30 0 0 {name=l46 lab=run_b}
@@ -81,11 +75,6 @@ C {lab_pin.sym} 2420 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 2420 30 0 0 {name=l50 lab=run_b}
 C {lab_pin.sym} 2380 0 0 0 {name=l51 lab=run}
 C {lab_pin.sym} 2420 0 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MP3C W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 2620 30 0 0 {name=l54 lab=run_b}
-C {lab_pin.sym} 2580 0 0 0 {name=l55 lab=ph1_b}
-C {lab_pin.sym} 2620 0 0 0 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN3D W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l385 lab=run_b_armed}
 C {lab_pin.sym} 2820 30 0 0 {name=l386 lab=vss}
@@ -98,25 +87,26 @@ C {lab_pin.sym} 2980 0 0 0 {name=l391 lab=armed}
 C {lab_pin.sym} 3020 0 0 0 {name=l392 lab=vdd}
 T {a charged spent node holds run_b high between packets, so the idle state is the only one} 2800 45 0 0 0.12 0.12 {}
 T {non-overlap, each phase waits for the other to open} 0 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN4A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l57 lab=open1}
-C {lab_pin.sym} 20 270 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} -20 240 0 0 {name=l59 lab=run}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN4A W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l57 lab=open1_b}
+C {lab_pin.sym} 20 270 0 0 {name=l58 lab=open1_stack}
+C {lab_pin.sym} -20 240 0 0 {name=l59 lab=run_b}
 C {lab_pin.sym} 20 240 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN4B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 210 0 0 {name=l61 lab=open1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN4B W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 210 0 0 {name=l61 lab=open1_stack}
 C {lab_pin.sym} 220 270 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 180 240 0 0 {name=l63 lab=ph2}
+C {lab_pin.sym} 180 240 0 0 {name=l63 lab=ph2_b}
 C {lab_pin.sym} 220 240 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=MP4A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 210 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 420 270 0 0 {name=l66 lab=open1_stack}
-C {lab_pin.sym} 380 240 0 0 {name=l67 lab=run}
+C {lab_pin.sym} 420 270 0 0 {name=l66 lab=open1_b}
+C {lab_pin.sym} 380 240 0 0 {name=l67 lab=run_b}
 C {lab_pin.sym} 420 240 0 0 {name=l68 lab=vdd}
+T {ph1 opens only after run_b has fallen, so nothing the request starts can withdraw it before the latch holds} 400 285 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MP4B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 210 0 0 {name=l69 lab=open1_stack}
-C {lab_pin.sym} 620 270 0 0 {name=l70 lab=open1}
-C {lab_pin.sym} 580 240 0 0 {name=l71 lab=ph2}
+C {lab_pin.sym} 620 210 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 620 270 0 0 {name=l70 lab=open1_b}
+C {lab_pin.sym} 580 240 0 0 {name=l71 lab=ph2_b}
 C {lab_pin.sym} 620 240 0 0 {name=l72 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MN5A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l73 lab=open2}
@@ -139,14 +129,14 @@ C {lab_pin.sym} 1420 270 0 0 {name=l86 lab=open2}
 C {lab_pin.sym} 1380 240 0 0 {name=l87 lab=ph1}
 C {lab_pin.sym} 1420 240 0 0 {name=l88 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 240 0 0 {name=MN6I W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 210 0 0 {name=l89 lab=open1_b}
+C {lab_pin.sym} 1620 210 0 0 {name=l89 lab=open1}
 C {lab_pin.sym} 1620 270 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 1580 240 0 0 {name=l91 lab=open1}
+C {lab_pin.sym} 1580 240 0 0 {name=l91 lab=open1_b}
 C {lab_pin.sym} 1620 240 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=MP6I W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1820 270 0 0 {name=l94 lab=open1_b}
-C {lab_pin.sym} 1780 240 0 0 {name=l95 lab=open1}
+C {lab_pin.sym} 1820 270 0 0 {name=l94 lab=open1}
+C {lab_pin.sym} 1780 240 0 0 {name=l95 lab=open1_b}
 C {lab_pin.sym} 1820 240 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 240 0 0 {name=MN8I W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 210 0 0 {name=l97 lab=open2_b}

@@ -35,7 +35,7 @@ xpacket vss vref vpre iin ph1 ph1_b ph2 ph2_b lenif_packet
 * the latch starts inside a cycle, so the first ph1 rise gives the recovery time
 .ic v(xphase.run_b)=0
 
-.save v(fire) v(ph1) v(ph2) v(half) i(viin) i(vdut)
+.save v(fire) v(ph1) v(ph2) v(half) v(vbn) i(viin) i(vdut)
 .tran 0.2n 10u 0 1n
 
 .control
@@ -58,6 +58,7 @@ let raw_single = 1
 let raw_slow_start = -1
 let raw_slow_last = -1
 let raw_slow_supply = 1
+let raw_vbn_swing = -1
 
 meas tran raw_recover when v(ph1)=level rise=1 > /dev/null
 
@@ -78,8 +79,9 @@ meas tran raw_single integ i(viin) from=4.8u to=5.9u > /dev/null
 meas tran raw_slow_start when v(ph1)=level fall=1 td=7.4u > /dev/null
 meas tran raw_slow_last when v(ph1)=level fall=5 td=7.4u > /dev/null
 meas tran raw_slow_supply avg i(vdut) from=$&raw_slow_start to=$&raw_slow_last > /dev/null
+meas tran raw_vbn_swing pp v(vbn) from=$&raw_slow_start to=$&raw_slow_last > /dev/null
 
-if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 < 0 | raw_next < 0 | raw_last < 0 | raw_supply > 0 | raw_delivered > 0 | raw_single > 0 | raw_slow_start < 0 | raw_slow_last < 0 | raw_slow_supply > 0
+if raw_recover < 0 | raw_start < 0 | raw_rise2 < 0 | raw_fall2 < 0 | raw_rise1 < 0 | raw_next < 0 | raw_last < 0 | raw_supply > 0 | raw_delivered > 0 | raw_single > 0 | raw_slow_start < 0 | raw_slow_last < 0 | raw_slow_supply > 0 | raw_vbn_swing < 0
   echo "phase_block: a measure failed"
   quit 1
 end
@@ -121,6 +123,7 @@ let idd_ua = -raw_supply * 1e6
 let slow_rate_mhz = 4e-6 / (raw_slow_last - raw_slow_start)
 let idd_2mhz_ua = -raw_slow_supply * 1e6
 let trip_to_dump_ns = trip_to_dump_s * 1e9
+let vbn_kick_mv = raw_vbn_swing * 1e3
 echo "recover_ns = $&recover_ns"
 echo "gap1_ns = $&gap1_ns"
 echo "dump_ns = $&dump_ns"
@@ -134,6 +137,7 @@ echo "idd_ua = $&idd_ua"
 echo "slow_rate_mhz = $&slow_rate_mhz"
 echo "idd_2mhz_ua = $&idd_2mhz_ua"
 echo "trip_to_dump_ns = $&trip_to_dump_ns"
+echo "vbn_kick_mv = $&vbn_kick_mv"
 rusage everything
 quit 0
 .endc

@@ -110,7 +110,7 @@ Hold ramp behind a series switch
    The first hold ramp charged through a series switch whose drain sat at ``vdd`` while open and dumped its charge onto the ramp when it closed. The new ramp is reset by a shunt switch to ``vss``.
 
 Bias kick from the gap tails
-   The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. This is open.
+   The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. The gap tails and the 50 nA legs are now gated by ``bias_gap``, the generator's own nfet diode of one bias unit, fed by one 50 nA finger from ``vbp``. The kicks land on that node, and only that finger's drain capacitance joins it to the shared bias. The phase block bench reads 1.3, 0.9 and 3.0 mV peak to peak on ``vbn`` at tt, ss_cold and ff_hot during 2 MHz requests, against 15.8, 12.5 and 19.0 mV. The branch adds 0.045 uA, and the generator draws 1.25 uA at 2 MHz at tt. A diode and finger of half the width for 25 nA saved no current and, through the narrow-width effect, raised the tail current, so the gaps fell to 10.3 ns at ff_hot. It was not kept.
 
 Dump length moves the rate
    At tt, a dump 4% longer (187 ns to 194.5 ns) moved the 1 uA rate by -0.94% in one pair of function bench runs. Around a packet at 1 uA the virtual ground dipped to -175 mV, overshot to +80 mV at 95 ns and was still moving 0.6 mV/ns when the dump ended. In the dip the fold node ``fx`` lost its current once its cascode cut off and fell from 1.56 V to 0.47 V. When the error reversed it had to climb back on the small difference current, and until it did the boost switch stayed on and over-delivered. The same then happened at ``fy``, so the loop rang. Removing the boost switches in a side copy cut the overshoot to 18.7 mV but left a slewing loop, -0.78% for a dump 20% longer. Two diode-connected pfet clamps (W = 0.42 um, L = 0.5 um) from ``vdd`` to ``fx`` and ``fy`` are off at rest and stop each fold node near 0.8 V in a dip. In the dump block bench a dump 20% longer now moves the packet charge by +0.003%, -0.065% and +0.068% at tt, ss_cold and ff_hot, against +1.72%, +0.52% and +0.80% before. Shorter clamps (L = 0.15 um) held the fold node near 1.1 V, nearly disabled the boost and left -0.19% at tt. Longer ones (L = 0.7 um) left 0.093% at ff_hot.

@@ -163,7 +163,7 @@ T {cascode, keeps the tail drain off late_b} 200 525 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MN6T W=20 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l113 lab=late1_b_cascode}
 C {lab_pin.sym} 420 510 0 0 {name=l114 lab=late1_b_tail}
-C {lab_pin.sym} 380 480 0 0 {name=l115 lab=vbn}
+C {lab_pin.sym} 380 480 0 0 {name=l115 lab=bias_gap}
 C {lab_pin.sym} 420 480 0 0 {name=l116 lab=vss}
 T {500 nA sets the gap} 400 525 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1420 480 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MN7T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l137 lab=late1_starve}
 C {lab_pin.sym} 1620 510 0 0 {name=l138 lab=vss}
-C {lab_pin.sym} 1580 480 0 0 {name=l139 lab=vbn}
+C {lab_pin.sym} 1580 480 0 0 {name=l139 lab=bias_gap}
 C {lab_pin.sym} 1620 480 0 0 {name=l140 lab=vss}
 T {50 nA caps the crossbar on the slow edge} 1600 525 0 0 0.12 0.12 {}
 T {gap 2, slow fall of late2_b, trip near vdd - Vsg} 0 630 0 0 0.25 0.25 {}
@@ -213,7 +213,7 @@ T {cascode, keeps the tail drain off late_b} 200 765 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MN8T W=20 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 690 0 0 {name=l149 lab=late2_b_cascode}
 C {lab_pin.sym} 420 750 0 0 {name=l150 lab=late2_b_tail}
-C {lab_pin.sym} 380 720 0 0 {name=l151 lab=vbn}
+C {lab_pin.sym} 380 720 0 0 {name=l151 lab=bias_gap}
 C {lab_pin.sym} 420 720 0 0 {name=l152 lab=vss}
 T {500 nA sets the gap} 400 765 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 720 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1420 720 0 0 {name=l172 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MN9T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 0 {name=l173 lab=late2_starve}
 C {lab_pin.sym} 1620 750 0 0 {name=l174 lab=vss}
-C {lab_pin.sym} 1580 720 0 0 {name=l175 lab=vbn}
+C {lab_pin.sym} 1580 720 0 0 {name=l175 lab=bias_gap}
 C {lab_pin.sym} 1620 720 0 0 {name=l176 lab=vss}
 T {50 nA caps the crossbar on the slow edge} 1600 765 0 0 0.12 0.12 {}
 T {switch drivers} 0 870 0 0 0.25 0.25 {}
@@ -435,7 +435,7 @@ C {lab_pin.sym} 2220 1920 0 0 {name=l310 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1920 0 0 {name=MN21T W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1890 0 0 {name=l311 lab=tripped_starve}
 C {lab_pin.sym} 2420 1950 0 0 {name=l312 lab=vss}
-C {lab_pin.sym} 2380 1920 0 0 {name=l313 lab=vbn}
+C {lab_pin.sym} 2380 1920 0 0 {name=l313 lab=bias_gap}
 C {lab_pin.sym} 2420 1920 0 0 {name=l314 lab=vss}
 T {50 nA caps the crossbar on the slow edge} 2400 1965 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1920 0 0 {name=MN22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -580,3 +580,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2880 0 0 {name=C3 W=2 L=2 MF=1 model=cap_
 C {lab_pin.sym} 1400 2850 0 0 {name=l421 lab=spent}
 C {lab_pin.sym} 1400 2910 0 0 {name=l422 lab=vss}
 T {only request or trip move spent, never the run loop} 1400 2925 0 0 0.12 0.12 {}
+T {own nfet bias, so the switched tails kick this node and not vbn, which biases the OTA and the comparator} 0 3030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=MP32 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} -20 3120 0 0 {name=l2002 lab=vbp}
+C {lab_pin.sym} 20 3150 0 0 {name=l2003 lab=bias_gap}
+C {lab_pin.sym} 20 3120 0 0 {name=l2004 lab=vdd}
+T {one bias finger, 50 nA} 0 3165 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3120 0 0 {name=MN32 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3090 0 0 {name=l2005 lab=bias_gap}
+C {lab_pin.sym} 180 3120 0 0 {name=l2006 lab=bias_gap}
+C {lab_pin.sym} 220 3150 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 220 3120 0 0 {name=l2008 lab=vss}
+T {one bias unit, the tails mirror it} 200 3165 0 0 0.12 0.12 {}

@@ -75,7 +75,14 @@ Hysteresis spread under mismatch
    With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by ``fire`` and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
 
 Double crossing of fire under mismatch
-   In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept. This is open. A buffer between the output stage and the generator's input, or stronger output devices, is the next step.
+   In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept.
+   The output stage now has three parts. The inverter on ``second`` draws its pull-up through a 0.5 uA limit, mirrored from a local pfet bias of one 50 nA unit from ``vbn``, so it switches near an nfet threshold of ``second`` (about 0.65 V against 0.88 V before) and its crossbar is bounded while ``second`` slews. Its output ``decided`` drives a Schmitt trigger whose input and feedback devices are long (L = 1 um and 2 um) to bound their crossbar on the limited rise, and an inverter drives ``fire``. The phase generator's kickback reaches only that driver. At 5 mV of overdrive the slower 10% to 90% edge of ``fire`` is 0.47, 0.56 and 0.44 ns at tt, ss_cold and ff_hot, against 11 ns to 24 ns before, the release delay is 82.3, 83.1 and 82.3 ns (87.3, 85.1 and 89.4 ns before), and the hysteresis is 5.70, 5.56 and 5.75 mV. Over twenty mismatch samples at each of the three corners the hysteresis spans 5.14 mV to 5.92 mV and the edge stays under 0.63 ns. The static current rose from 0.75 uA to 0.81 uA at tt. In side runs of the whole circuit at 1 uA with the comparator on its own supply, its current fell from 3.53 uA to 1.36 uA at ff_hot. The linearity bench at tt, ss_cold and ff_hot, and its first six mismatch samples at tt, give exactly one rising crossing of ``fire`` for each pulse at every plateau.
+
+Fast output edge into the first stage
+   With the Schmitt stage in place but ``Msteer_th`` still gated by ``fire``, the slow triangle of the comparator block bench gave four edges at tt and ss_cold. The sub-nanosecond edge of ``fire`` coupled through that device's gate-drain capacitance into ``drain_th`` by about 10 mV against the steering, and the first stage turned back while ``second`` hovered at the decision threshold. ``Msteer_th`` is now gated by ``decided``, ahead of the Schmitt trigger, whose edges are as slow as the old output's.
+
+Load on second
+   A Schmitt trigger on ``second`` itself, or an inverter of L = 1 um on it, loaded the slew-limited node and raised the release delay to 212 ns and 153 ns at tt. The devices added on ``second`` are of minimum size.
 
 Side decks without the kit's compatibility mode
    Plain ngspice without ``set ngbehavior=hsa`` read 5.19 mV of hysteresis where ``signoff sim`` read 6.00 mV. Tuning decks run through ``signoff sim``.
@@ -103,7 +110,10 @@ Hold-off spread at the slow corner
    The hold-off tripped an nfet threshold from a PTAT current, so it spread 3.2 times over the corners (198 ns at ss_cold, 62 ns at ff_hot). At ss_cold the busy time was 516 ns against 440 ns, and at ff_hot the comparator's release could end after the hold-off. The hold-off now runs a second 50 nA ramp from the closing of ``ph1`` against the same ``limit`` as the dump, with the timer comparator's tail switched between the two pairs. It spreads like the dump (1.30 and 0.75 times tt), the busy time at ss_cold is 437 ns, and the release ends 6 ns before the hold-off at ff_hot.
 
 Bistable idle run latch
-   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. Adding ``ph1_b`` to the latch's holding gate did not make the idle state unique, because ``ph1_b`` follows ``run`` through the loop (``run``, ``open1``, ``late1``, ``ph1_b``, ``run_b``). With the faster comparator it came back: at ss_cold four of 33 intervals at 1 uA formed 565 ns and 613 ns pairs, each started in one 1 ns step while ``fire`` sat at 0 V. At half the maximum step no pair formed, so the solver found the second state that the circuit allowed. A node ``spent``, held on a 2 um by 2 um MIM capacitor, is charged at the trip by ``done_b`` and emptied only by a request. While it is high it forces ``run_b`` high through a fourth input of the ``run_b`` NAND, so between packets the loop has one state. The generator draws 1.21 uA at 2 MHz at tt, 0.08 uA more than before. At ff_hot the whole oscillator's supply current at 1 uA rose by 0.86 uA, likely crossbar current in the new ``set`` inverter behind the comparator's slow edge. That corner is not bound by the supply row, and this is not yet mended.
+   While idle, both inputs of the run latch are inactive, so it had two stable states. At ss_cold and a 20 ns maximum step, ``run`` sometimes flipped with ``fire`` low, and the 1 uA intervals alternated between 573 ns and 594 ns. Adding ``ph1_b`` to the latch's holding gate did not make the idle state unique, because ``ph1_b`` follows ``run`` through the loop (``run``, ``open1``, ``late1``, ``ph1_b``, ``run_b``). With the faster comparator it came back: at ss_cold four of 33 intervals at 1 uA formed 565 ns and 613 ns pairs, each started in one 1 ns step while ``fire`` sat at 0 V. At half the maximum step no pair formed, so the solver found the second state that the circuit allowed. A node ``spent``, held on a 2 um by 2 um MIM capacitor, is charged at the trip by ``done_b`` and emptied only by a request. While it is high it forces ``run_b`` high through a fourth input of the ``run_b`` NAND, so between packets the loop has one state. The generator draws 1.21 uA at 2 MHz at tt, 0.08 uA more than before. At ff_hot the whole oscillator's supply current at 1 uA rose by 0.86 uA. Side runs at that corner with the generator on its own supply read 2.80 uA at 2.2 MHz behind the slow comparator edge, where every request was lost once in the hand-off described below, and 2.11 uA behind the buffered edge.
+
+Request withdrawn before the latch held it
+   In one of twenty samples of a second mismatch draw of the linearity bench at tt, every packet at 1 uA started 145 ns after its trip instead of 23 ns. ``set_b`` fell only to 1.04 V and was back at ``vdd`` within 5 ns. ``run`` rose and pulled ``ph1`` down, and ``ph1_b`` then did two things at once. It enabled the ``run_b`` NAND, whose fourth input it was, and it cleared ``ready`` and so withdrew ``set_b``, one gate against a four-high stack. ``spent`` had been emptied and the hold-off ramp reset, but ``run`` fell back, so the hold-off ran again before the packet. Side runs at nominal devices lost every request this way, at 100 nA at tt with a 2 ns maximum step, and at 1 uA at ff_hot (101 ns from trip to dump). ``ph1_b`` is no longer an input of the ``run_b`` NAND, which the charged ``spent`` node already holds high between packets, and ``ph1`` now opens from ``run_b`` through a NAND with ``ph2_b`` instead of from ``run``. Everything that clears the request therefore follows ``run_b``, which falls only once ``run`` is high and ``spent`` is empty. The phase block bench now sends its second single request with a 100 ns rise. The old generator read 128, 33 and 96 ns from that request to ``ph2`` at tt, ss_cold and ff_hot, and the new one 25.8, 32.7 and 21.8 ns, of which the first gap is 18.6, 23.8 and 14.3 ns. Over twenty mismatch samples at tt it reads 25.0 ns to 29.3 ns.
 
 Gap tails that do not shorten the gap
    Four, six, ten and sixteen tail fingers gave gaps of 29.9, 27.4, 25.7 and 24.9 ns at tt, because the drain capacitance of the L = 2 um tail grows with its current. A small cascode (W = 0.42 um, L = 0.15 um, gate at ``vdd``) keeps that drain off the gap node and gives 18.7 ns with ten fingers. A shorter first gap does not shorten the busy time, because the dump timer starts when ``ph1`` opens.
@@ -112,7 +122,7 @@ Hold ramp behind a series switch
    The first hold ramp charged through a series switch whose drain sat at ``vdd`` while open and dumped its charge onto the ramp when it closed. The new ramp is reset by a shunt switch to ``vss``.
 
 Bias kick from the gap tails
-   The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. This is open.
+   The switched sources of the gap tails kick ``vbn`` by 16 mV to 20 mV peak to peak at ff_hot in the phase block bench. ``vbn`` also biases the OTA and the comparator. The gap tails and the 50 nA legs are now gated by ``bias_gap``, the generator's own nfet diode of one bias unit, fed by one 50 nA finger from ``vbp``. The kicks land on that node, and only that finger's drain capacitance joins it to the shared bias. The phase block bench reads 1.3, 0.9 and 3.0 mV peak to peak on ``vbn`` at tt, ss_cold and ff_hot during 2 MHz requests, against 15.8, 12.5 and 19.0 mV. The branch adds 0.045 uA, and the generator draws 1.25 uA at 2 MHz at tt. A diode and finger of half the width for 25 nA saved no current and, through the narrow-width effect, raised the tail current, so the gaps fell to 10.3 ns at ff_hot. It was not kept.
 
 Dump length moves the rate
    At tt, a dump 4% longer (187 ns to 194.5 ns) moved the 1 uA rate by -0.94% in one pair of function bench runs. Around a packet at 1 uA the virtual ground dipped to -175 mV, overshot to +80 mV at 95 ns and was still moving 0.6 mV/ns when the dump ended. In the dip the fold node ``fx`` lost its current once its cascode cut off and fell from 1.56 V to 0.47 V. When the error reversed it had to climb back on the small difference current, and until it did the boost switch stayed on and over-delivered. The same then happened at ``fy``, so the loop rang. Removing the boost switches in a side copy cut the overshoot to 18.7 mV but left a slewing loop, -0.78% for a dump 20% longer. Two diode-connected pfet clamps (W = 0.42 um, L = 0.5 um) from ``vdd`` to ``fx`` and ``fy`` are off at rest and stop each fold node near 0.8 V in a dip. In the dump block bench a dump 20% longer now moves the packet charge by +0.003%, -0.065% and +0.068% at tt, ss_cold and ff_hot, against +1.72%, +0.52% and +0.80% before. Shorter clamps (L = 0.15 um) held the fold node near 1.1 V, nearly disabled the boost and left -0.19% at tt. Longer ones (L = 0.7 um) left 0.093% at ff_hot.

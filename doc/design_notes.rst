@@ -72,7 +72,7 @@ Slow release with long loads
    With loads of L = 0.5 um the release delay was 280 ns to 300 ns. Inside the hysteresis band the high latch node sits near ``vdd`` and must creep down about 0.5 V on the overdrive current alone. A shorter input pair (L = 0.25 um) and loads of L = 0.4 um keep that swing small. Loads shorter than 0.4 um make the hysteresis fall with temperature (7.1, 5.7 and 4.3 mV at 0, 27 and 70 C for L = 0.22 um).
 
 Hysteresis spread under mismatch
-   With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by ``fire`` and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
+   With a cross-coupled load of six fingers against five diodes the latch set the hysteresis, so it followed the threshold match of small load devices. Twenty mismatch samples of the comparator block bench at tt spread from 0.13 mV to 16.7 mV, and some samples latched outright. The load now has four cross-coupled fingers against six diodes, a gain of about 3 that never latches, so load mismatch only moves the trip midpoint. A 23 nA current, steered by the comparator's decision and ``second`` into one drain node or the other, sets the hysteresis against the pair's gm. It comes from one nfet of W = 2 um and L = 8 um gated by ``vbn``. Against the bias cell's L = 2 um devices its current falls with temperature, which cancels the rise of the pair's gm. A first hold device matched to the bias read 6.5, 7.3 and 8.5 mV at ss_cold, tt and ff_hot. Now the hysteresis is 5.53, 5.57 and 5.64 mV, and 5.39 mV to 5.88 mV over twenty mismatch samples at tt. The input pair's offset (sigma 7.8 mV) is now the larger spread. The release delay at 5 mV of overdrive fell from 165 ns to 87 ns at tt, and the comparator draws 0.75 uA.
 
 Double crossing of fire under mismatch
    In five of twenty mismatch samples of the linearity bench at tt, every trip at one plateau crossed ``vdd``/2 twice, 1 ns to 2 ns apart, while the packet started once. At the trip ``fire`` rises slowly, about 120 ns from 0 V to 1.6 V, and hovers near mid-rail. The phase generator's input gate switches near 0.88 V, and its run loop pulls ``set_b`` down and back within 1.5 ns. That edge couples back through the gate's capacitance and lifts ``fire`` by 16 mV across ``vdd``/2, and ``fire`` then sags back and crosses again. In a side copy, a Schmitt output stage removed it at tt and ss_cold but not at ff_hot, on a comparator bench loaded by the real phase generator, and slowed the release to 116 ns at ff_hot. That copy was not kept.

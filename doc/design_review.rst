@@ -127,3 +127,57 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Saturation is stated as Q over the busy time
      - side run of the function bench with a 1.04 uA plateau at ss_cold
      - 1769.9 kHz at 1.04 uA at ss_cold with intervals of 564.8 ns to 565.2 ns against a busy time of 437 ns
+   * - R20
+     - Cint's units of 31 um by 32 um pass the 30 um side that the kit's Magic procedure allows, so they would be drawn 9.3% short and refused by LVS
+     - Serious
+     - Cint is eight units of the packet capacitor's 22.4 um square, 8.14 pF at tt, in the schematic and the layout
+     - ``signoff run signoff/lenif_core.toml``, LVS of lenif_cint and its row cint_ratio
+     - Met: LVS matches, extracted Cint over eight kit units reads 1.046, 1.041 and 1.052 at tt, ss_cold and ff_hot
+   * - R21
+     - The OTA schematic had no wire loads on its inner nodes, and 5 fF on each of ``dx``, ``dy``, ``fx`` and ``fy`` took the packet change for a longer dump past 0.1% at ff_hot
+     - Serious
+     - 10 fF on ``dx``, ``dy``, ``fx`` and ``fy`` and 3 fF on ``xd``, ``nx`` and ``ny`` in the schematic, with the margins restored under them by a lighter output mirror, longer fold clamps, narrower boost switches and four more tail units. Cint's load is 21 um square, so that with the units' bottom plates ``vint`` keeps about 1 pF
+     - ota bench, row ota_phase_margin; dump_block, own row dump_settling; side runs of both on the extracted leaves
+     - See the results table of the README for the figures of the signed-off run
+   * - R22
+     - A planted model fault in a drawn leaf changes nothing that kind models simulates once the leaf has its layout
+     - Serious
+     - The circuit fault that moves a figure of the model is planted in an undrawn leaf
+     - Not built yet: the model and its fault stand in signoff/pending
+     - Open
+   * - R23
+     - A dummy whose gate, drain and source are not one net stays in the sign-off LVS as an extra device
+     - Serious
+     - Every dummy has its pins on one net: the OTA's input-row dummies on ``tail``, its mirror-row dummies on ``vdd``, the comparator pair's on ``vss`` on diffusions of their own. The packet leaf's cancelling devices are real devices with their gate on the opposite phase and stay in LVS
+     - LVS of every drawn leaf in ``signoff run signoff/lenif_core.toml``
+     - Met: every drawn leaf matches
+   * - R24
+     - A kind analog configuration for each leaf cannot run a block bench whose other leaves are not listed, nor include the locked limits
+     - Serious
+     - One configuration of kind analog, signoff/lenif_core.toml, lists the drawn leaves with its own corners and one row on each leaf from a short deck that includes any undrawn leaf it needs
+     - ``signoff run signoff/lenif_core.toml`` in CI, with the planted layout fault cint_unit_open
+     - Met: DRC zero, LVS matched, every row met, the fault caught by LVS
+   * - R25
+     - A whole ``.ci/run`` on a slower machine of this kind took 65 minutes and failed, because the decision bench passed its 40-minute limit at every corner
+     - Fatal
+     - The decision bench's halves run one after the other with ngspice's usual transient tolerance (ngspice cuts it to 1 in a deck with XSPICE devices), reltol 1e-4, a sine clock and a longer maximum step at 10 nA. Rate plateaus stop at lock and the intervals that their rates need, and each bench's ``minutes`` is three times its measured time
+     - The CPU table of the README, from a whole ``.ci/run``
+     - See the CPU table of the README
+   * - R26
+     - ``fire`` rose over about 100 ns and dipped at mid-rail as the phase generator's input gate switched, so it crossed ``vdd``/2 twice at each trip in 7 of 20 mismatch samples at one plateau or more
+     - Serious
+     - The comparator's second stage drives a current-limited inverter and a Schmitt trigger of long devices, whose driver gives ``fire`` an edge of about 0.5 ns, and the hysteresis current is steered by the decided state, not by ``fire``
+     - comp_block, own rows comparator_edge and comparator_edge_mismatch; linearity bench, own rows fire_single_edge and fire_single_edge_mismatch over every plateau and 20 samples
+     - See the results table of the README for the figures of the signed-off run
+   * - R27
+     - The request reached the run latch as a runt because it emptied ``spent`` and reset the hold-off before ``run`` flipped, so each packet waited a whole hold-off and the intervals alternated
+     - Serious
+     - ``ph1`` opens from ``run_b`` itself, so everything that clears the request follows the latch's own transition
+     - phase_block, own rows phase_trip_to_dump at every corner and phase_trip_to_dump_mismatch over 20 samples at tt, one request rising over 100 ns
+     - See the results table of the README for the figures of the signed-off run
+   * - R28
+     - A very good virtual ground figure of 0.05 mV was read by ``signoff sim`` as lacking its unit's prefix
+     - Minor
+     - The linearity bench lists ``vg_error_mv`` in ``as_printed``
+     - ``signoff sim signoff/lenif.toml linearity --corner tt``
+     - Met: the row reads 0.050 mV at tt and is judged

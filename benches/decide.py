@@ -58,7 +58,7 @@ class Half:
 
 # reset is held until the loop has run a few packets from its .ic
 HALVES = (
-    Half("10n", 10e-9, 100e3, 20e-9, 200e-6, 250e-9),
+    Half("10n", 10e-9, 100e3, 20e-9, 200e-6, 1e-6),
     Half("1u", 1e-6, 10e6, 2e-9, 5e-6, 20e-9),
 )
 
@@ -145,7 +145,6 @@ def deck(half, settings):
     if not (RAMP < schedule.boundary(0) and schedule.boundary(1) - schedule.boundary(0) > 2 * RAMP):
         raise MeasureError(f"{half.label} half: the current ramps overlap each other")
     vdd = settings["vdd"]
-    period = schedule.period
     window_pins = ["vdd" if WINDOW >> bit & 1 else "vss" for bit in reversed(range(BITS))]
     seed = ""
     if settings["seed"] and not SEED_OPTION.search(settings["header_text"]):
@@ -160,10 +159,7 @@ def deck(half, settings):
         "vdd": f"{vdd:g}",
         "threshold": f"{vdd / 2:g}",
         "current": pairs(current_points(half, schedule)),
-        "edge": f"{half.edge:g}",
-        "period": f"{period:g}",
-        "clock_delay": f"{period - half.edge / 2:.12g}",
-        "clock_high": f"{period / 2 - half.edge:.12g}",
+        "clock": f"{half.clock:g}",
         "reset": " ".join(f"{time:.12g} {value:g}" for time, value in reset_points(half, schedule, vdd)),
         "window_pins": " ".join(window_pins),
         "window_bits": " ".join(f"window{bit}_d" for bit in reversed(range(BITS))),
@@ -245,43 +241,37 @@ def reversals(text):
 
 
 def simulate(settings):
-    """Run both halves at once; give each half its record and Icarus reversals, or why it failed."""
+    """Run the halves one after the other; give each its record and Icarus reversals, or why it failed."""
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    running = {}
-    try:
-        for half in HALVES:
-            folder = settings["folder"] / f"decide_{half.label}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / RECORD).unlink(missing_ok=True)
-            (folder / ".spiceinit").write_text(spiceinit())
-            (folder / "decide.sp").write_text(deck(half, settings))
-            log = open(folder / "ngspice.log", "w")
+    outcome = {}
+    for half in HALVES:
+        folder = settings["folder"] / f"decide_{half.label}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / RECORD).unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "decide.sp").write_text(deck(half, settings))
+        with open(folder / "ngspice.log", "w") as log:
             process = subprocess.Popen(
                 ["ngspice", "-b", "decide.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                 stdin=subprocess.DEVNULL, env=dict(environment, SPICE_USERINIT_DIR=str(folder)))
-            running[half.label] = (process, log, folder)
-
-        outcome = {}
-        for label, (process, log, folder) in running.items():
-            code = process.wait()
-            log.close()
-            text = (folder / "ngspice.log").read_text(errors="replace")
-            errors = log_errors(text)
-            if code != 0 or errors:
-                first = errors[0] if errors else f"exit code {code}"
-                outcome[label] = MeasureError(f"ngspice failed ({first[:160]}); see {folder / 'ngspice.log'}")
-                continue
             try:
-                outcome[label] = (folder / RECORD, reversals(text))
-            except MeasureError as error:
-                outcome[label] = MeasureError(f"{error}; see {folder / 'ngspice.log'}")
-        return outcome
-    finally:
-        for process, log, _ in running.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+                code = process.wait()
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        errors = log_errors(text)
+        if code != 0 or errors:
+            first = errors[0] if errors else f"exit code {code}"
+            outcome[half.label] = MeasureError(f"ngspice failed ({first[:160]}); see {folder / 'ngspice.log'}")
+            continue
+        try:
+            outcome[half.label] = (folder / RECORD, reversals(text))
+        except MeasureError as error:
+            outcome[half.label] = MeasureError(f"{error}; see {folder / 'ngspice.log'}")
+    return outcome
 
 
 def level(value, vdd, name, time):

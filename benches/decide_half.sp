@@ -6,6 +6,9 @@ Lenif decision bench, ${label} half at corner ${corner}
 .include "${root}/spice/lenif_top.spice"
 ${seed}
 
+* against reltol 1e-5 a window gains or loses at most one packet, and every rise bit holds
+.options reltol=1e-4
+
 * supplies and references
 vvdd vdd 0 ${vdd}
 vvss vss 0 0
@@ -24,7 +27,9 @@ xdut vdd vss vref vpre iin pulse lenif_top
 cpulse pulse vss 20f
 
 * clock and reset
-vclk clk_source vss pulse(0 ${vdd} ${clock_delay} ${edge} ${edge} ${clock_high} ${period})
+* clk is a sine reference that the counter's input bridge squares at vdd/2,
+* because each corner of a square clock costs the analog blocks about 18 timepoints
+vclk clk_source vss sin(${threshold} ${threshold} ${clock} 0 0 0)
 rclk clk_source clk 1k
 cclk clk vss 5f
 
@@ -49,6 +54,9 @@ aoutput [${count_bits} rise_d valid_d] [${count_nodes} rise valid] output_buffer
 .ic v(xdut.vint)=1.05 v(iin)=0.65
 
 .control
+* ngspice cuts trtol to 1 in a deck with XSPICE devices, which doubles the
+* timepoints of the analog blocks, so they are held to the usual 7
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save valid rise ${count_nodes}

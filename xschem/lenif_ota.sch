@@ -181,25 +181,3 @@ C {lab_pin.sym} 620 -630 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 620 -570 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 620 -600 0 0 {name=l131 lab=vdd}
-T {wiring estimates, removed when the leaf is drawn} 1000 520 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=Cwire_dx m=1 value=10f}
-C {lab_pin.sym} 1000 570 0 0 {name=l132 lab=dx}
-C {lab_pin.sym} 1000 630 0 0 {name=l133 lab=vss}
-C {capa.sym} 1120 600 0 0 {name=Cwire_dy m=1 value=10f}
-C {lab_pin.sym} 1120 570 0 0 {name=l134 lab=dy}
-C {lab_pin.sym} 1120 630 0 0 {name=l135 lab=vss}
-C {capa.sym} 1240 600 0 0 {name=Cwire_fx m=1 value=10f}
-C {lab_pin.sym} 1240 570 0 0 {name=l136 lab=fx}
-C {lab_pin.sym} 1240 630 0 0 {name=l137 lab=vss}
-C {capa.sym} 1360 600 0 0 {name=Cwire_fy m=1 value=10f}
-C {lab_pin.sym} 1360 570 0 0 {name=l138 lab=fy}
-C {lab_pin.sym} 1360 630 0 0 {name=l139 lab=vss}
-C {capa.sym} 1480 600 0 0 {name=Cwire_xd m=1 value=3f}
-C {lab_pin.sym} 1480 570 0 0 {name=l140 lab=xd}
-C {lab_pin.sym} 1480 630 0 0 {name=l141 lab=vss}
-C {capa.sym} 1600 600 0 0 {name=Cwire_nx m=1 value=3f}
-C {lab_pin.sym} 1600 570 0 0 {name=l142 lab=nx}
-C {lab_pin.sym} 1600 630 0 0 {name=l143 lab=vss}
-C {capa.sym} 1720 600 0 0 {name=Cwire_ny m=1 value=3f}
-C {lab_pin.sym} 1720 570 0 0 {name=l144 lab=ny}
-C {lab_pin.sym} 1720 630 0 0 {name=l145 lab=vss}

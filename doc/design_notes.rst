@@ -179,3 +179,21 @@ Bottom plates on vint at the slow corner
 
 Drawn leaves in the whole circuit
    In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.
+
+OTA floor plan
+   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion in the schematic's unit order, its two end fingers tied to ``tail`` as dummies. The tail is four rows of 23 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``dy``, ``fx`` and ``fy``. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 4791 um2 (about 73 by 65 um).
+
+Gate via read as a finger index
+   The first script passed the mirror units' gate via position to a procedure that read a number as a finger index, so each unit's gate bridge ran 26 um along the pad row. Magic's DRC found it as metal1 and metal2 spacing errors. The via position is now passed as a coordinate.
+
+Pads on a 0.15 um gate
+   The kit's gate pads on the 0.15 um boost copies and switches are under metal1's minimum area (met1.6) when their row is left unconnected. The unused pad of each such finger is widened outward on metal1.
+
+Substrate taps within 15 um
+   With taps only at the cell's edges, the input row and the middle of the tail rows were more than 15 um from a p-tap (LU.2). Tap columns stand beside the input row, and a tap row runs along each vss channel between the tail rows, tied to the tail's source stubs. The right column sits 0.5 um from the vcp sink's diffusion, which was first placed inside diff/tap.3.
+
+Figures lost to the next AC analysis
+   The first core OTA deck computed its gain from the transconductance vector of the first AC plot after the second AC analysis, which no longer holds it. The transconductance is kept in a variable.
+
+Inner nodes of the drawn OTA
+   The extraction puts far more wiring capacitance on the fold and mirror nodes than the 10 fF that the schematic carried: about 29.6 fF on ``dx`` and ``dy``, 29.0 fF on ``fx`` and 31.6 fF on ``fy``, against 11.4 fF on ``xd``, 24.2 fF on ``iin`` and 6.6 fF on ``vint``. The largest parts are 7.5 fF to ``tail`` from the 10 um drain strips beside the source strips of the input row, 4 fF to 6 fF to ``vdd``, and 2 fF to 6 fF between the four buses, which run side by side across the whole row. The core row reads 96.07, 79.53 and 118.33 uS at tt, ss_cold and ff_hot. In side runs with the extracted OTA, the ota bench read phase margins with Cp on and off of 69.5 and 58.9 degrees at tt, 71.6 and 59.9 at ss_cold, and 68.0 and 57.7 at ff_hot, against 62.64, 63.30 and 61.75 degrees with Cp off on the schematic. The dump block bench read packet changes of +0.110%, -0.619% and +0.187% at tt, ss_cold and ff_hot, against +0.003%, -0.051% and +0.030% on the schematic and a limit of 0.1%, so the OTA's layout key is not given in signoff/lenif.toml. The ota block bench at tt read 96.07 uS and 80.5 dB, as on the schematic, before its transient stopped at 18.9 ps on a timestep too small at ``vbn``, so its large-signal figures were not measured with the extracted OTA. Shorter drain buses (split per half row, joined at the centre), less metal1 on the input row's strips and spacing between the four buses are the first remedies. This is open.

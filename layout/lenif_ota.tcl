@@ -32,13 +32,20 @@ proc pin {name number layer x1 y1 x2 y2} {
 
 # devices
 
-proc device {name type w l nf x y above below} {
+proc device {name type w l nf x y above below args} {
     global dev
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 {*}$args
     select cell $name
     lassign [box values] llx lly urx ury
-    move to [expr {round($x * 200) - ($urx - $llx) / 2}] [expr {round($y * 200) - ($ury - $lly) / 2}]
+
+    # without its top pad row the box is shorter (0.31 um on an nfet, 0.19 um on a pfet),
+    # so the lost height is added back to keep the channel centred
+    set lost 0
+    if {[dict exists $args topc] && [dict get $args topc] == 0} {
+        set lost [expr {[string match pfet* $type] ? 38 : 62}]
+    }
+    move to [expr {round($x * 200) - ($urx - $llx) / 2}] [expr {round($y * 200) - ($ury - $lly + $lost) / 2}]
     select clear
     set dev($name) [list $type $w $l $nf $x $y $above $below]
 }
@@ -166,15 +173,17 @@ array set bus {
     B,vss -14.3 B,vbn -13.5
     A,tail -9.0 A,vcp -8.2 A,vref -7.4 A,vbn -7.4 A,iin -6.6 A,vss -6.6
     M,vcn 6.2 M,vss 7.0 M,ny 7.8 M,nx 8.6 M,vint 9.4 M,xd 10.2
-    M,dy 11.0 M,dx 11.8 M,fy 12.6 M,fx 13.4
-    V,by 18.2 V,bx 19.0 V,vdd 19.8 V,vcp 20.6 V,pcas 21.4 V,vbp 22.2 V,vcn 23.0
+    M,dy 11.6 M,dx 13.2 M,fy 14.8 M,fx 16.4
+    V,by 21.2 V,bx 22.0 V,vdd 22.8 V,vcp 23.6 V,pcas 24.4 V,vbp 25.2 V,vcn 26.0
 }
 set stubs {}
-set mirror_y 16.0
-set bias_y 25.6
+set mirror_y 19.0
+set bias_y 28.6
 
 # input row: one 34-finger diffusion, sources on tail, a tail-tied dummy finger at each end
-device input nfet_01v8 10 0.5 34 0 0 M A
+# Metal1 covers a fifth of each strip at its via's end, because full strips put about
+# 7 fF from each drain net onto the tail strips beside it.
+device input nfet_01v8 10 0.5 34 0 0 M A viasrc +20 viadrn -20 topc 0
 set drains {dx dy fy fx fx fy dy dx dx dy fy fx fx fy dy dx}
 set gates {iin vref iin vref vref iin vref iin iin vref iin vref vref iin vref iin}
 foreach k {0 34} {
@@ -197,7 +206,9 @@ foreach {strip finger side} {0 0 1 34 33 -1} {
     set x1 [expr {min($sx - 0.115 * $side, $fx + 0.23 * $side)}]
     set x2 [expr {max($sx - 0.115 * $side, $fx + 0.23 * $side)}]
     paint_rect m1 $x1 -$outer $x2 -$inner
-    paint_rect m1 [expr {$sx - 0.115}] -$outer [expr {$sx + 0.115}] -5.0
+    rect [expr {$sx - 0.085}] -4.85 [expr {$sx + 0.085}] -3.5
+    sky130::mcon_draw
+    paint_rect m1 [expr {$sx - 0.115}] -$outer [expr {$sx + 0.115}] -3.45
 }
 
 # tail in four rows of 23 fingers, facing in pairs across the vss and vbn channels
@@ -242,13 +253,13 @@ device bias_upper nfet_01v8 0.42 8 1 10 -34.0 E F
 wire bias_upper {ncas vcn} {up up} vcn up left
 
 # output mirror and nfet cascodes beside the input row
-device cascode_x nfet_01v8 2 0.5 4 17.5 3.0 M A
+device cascode_x nfet_01v8 2 0.5 4 17.5 3.0 M A viasrc -40 viadrn -40
 wire cascode_x {nx xd nx xd nx} {up up up up up} vcn up right
 device mirror_x nfet_01v8 1 0.5 2 21.8 3.0 M A
 wire mirror_x {vss nx vss} {up up up} xd up left
 device mirror_y nfet_01v8 1 0.5 2 25.0 3.0 M A
 wire mirror_y {vss ny vss} {up up up} xd up right
-device cascode_y nfet_01v8 2 0.5 4 29.5 3.0 M A
+device cascode_y nfet_01v8 2 0.5 4 29.5 3.0 M A viasrc -40 viadrn -40
 wire cascode_y {ny vint ny vint ny} {up up up up up} vcn up left
 device bias_pfet_sink nfet_01v8 2 2 2 18.0 -3.0 M A
 wire bias_pfet_sink {vss vcp vss} {down down down} vbn down right
@@ -259,7 +270,7 @@ set mirror_drains {fx fy fx dx dy fy fy fx}
 set mirror_gates {dx dy dx dx dy dy dy dx}
 for {set unit 0} {$unit < 8} {incr unit} {
     set name mirror_$unit
-    device $name pfet_01v8 2 1 2 [expr {($unit - 3.5) * 3.16}] $mirror_y V M
+    device $name pfet_01v8 2 1 2 [expr {($unit - 3.5) * 3.16}] $mirror_y V M topc 0 viasrc +40 viadrn -40
     wire $name [list vdd [lindex $mirror_drains $unit] vdd] {up down up} \
         [lindex $mirror_gates $unit] down [expr {[strip_x $name 1] + 1.58}]
 }
@@ -281,9 +292,9 @@ device switch_y pfet_01v8 1.5 0.15 1 25.6 $mirror_y V M
 wire switch_y {by fy} {up down} fx down left
 device clamp_y pfet_01v8 0.42 1 1 28.0 $mirror_y V M
 wire clamp_y {fy vdd} {down up} fy down left
-device cascode_fx pfet_01v8 2 0.5 4 31.5 $mirror_y V M
+device cascode_fx pfet_01v8 2 0.5 4 31.5 $mirror_y V M viasrc +40 viadrn +40
 wire cascode_fx {fx xd fx xd fx} {down down down down down} vcp up right
-device cascode_fy pfet_01v8 2 0.5 4 36.5 $mirror_y V M
+device cascode_fy pfet_01v8 2 0.5 4 36.5 $mirror_y V M viasrc +40 viadrn +40
 wire cascode_fy {fy vint fy vint fy} {down down down down down} vcp up right
 
 # cascode bias pfets above the mirrors
@@ -354,19 +365,19 @@ foreach y {-32.4 -25.3 -14.3 -6.6 0 4.0} {
 paint_rect m2 40.86 -32.6 41.14 7.2
 
 # n-well over every pfet, with a tap row above joined to vdd at both ends
-paint_rect nwell -16.6 14.3 40.5 29.2
-rect -16.0 28.25 40.0 28.55
+paint_rect nwell -16.6 17.3 40.5 32.2
+rect -16.0 31.25 40.0 31.55
 paint nsc
-rect -16.08 28.25 40.08 28.55
+rect -16.08 31.25 40.08 31.55
 paint li
-rect -16.12 28.25 40.12 28.55
+rect -16.12 31.25 40.12 31.55
 paint nsd
-rect -16.0 28.25 40.0 28.55
+rect -16.0 31.25 40.0 31.55
 sky130::mcon_draw
 foreach x {-15.5 39.5} {
-    via1 $x 28.4
+    via1 $x 31.4
     via2 $x $bus(V,vdd)
-    paint_rect m2 [expr {$x - 0.14}] [expr {$bus(V,vdd) - 0.19}] [expr {$x + 0.14}] 28.53
+    paint_rect m2 [expr {$x - 0.14}] [expr {$bus(V,vdd) - 0.19}] [expr {$x + 0.14}] 31.53
     lassign $busx(V,vdd) low high
     set busx(V,vdd) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }

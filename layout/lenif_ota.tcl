@@ -173,19 +173,19 @@ array set bus {
     B,vss -14.3 B,vbn -13.5
     A,tail -9.0 A,vcp -8.2 A,vref -7.4 A,vbn -7.4 A,iin -6.6 A,vss -6.6
     M,vcn 6.2 M,vss 7.0 M,ny 7.8 M,nx 8.6 M,vint 9.4 M,xd 10.2
-    M,dy 11.6 M,dx 13.2 M,fy 14.8 M,fx 16.4
-    V,by 21.2 V,bx 22.0 V,vdd 22.8 V,vcp 23.6 V,pcas 24.4 V,vbp 25.2 V,vcn 26.0
+    M,dx 11.4 M,fy 12.8 M,dy 15.6 M,fx 17.0
+    V,by 21.8 V,bx 22.6 V,vdd 23.4 V,vcp 24.2 V,pcas 25.0 V,vbp 25.8 V,vcn 26.6
 }
 set stubs {}
-set mirror_y 19.0
-set bias_y 28.6
+set mirror_y 19.6
+set bias_y 29.2
 
 # input row: one 34-finger diffusion, sources on tail, a tail-tied dummy finger at each end
 # Metal1 covers a fifth of each strip at its via's end, because full strips put about
 # 7 fF from each drain net onto the tail strips beside it.
 device input nfet_01v8 10 0.5 34 0 0 M A viasrc +20 viadrn -20 topc 0
-set drains {dx dy fy fx fx fy dy dx dx dy fy fx fx fy dy dx}
-set gates {iin vref iin vref vref iin vref iin iin vref iin vref vref iin vref iin}
+set drains {dx fy dy fx fx dy fy dx dx fy dy fx fx dy fy dx}
+set gates {iin iin vref vref vref vref iin iin iin iin vref vref vref vref iin iin}
 foreach k {0 34} {
     strap input $k tail down
 }
@@ -365,19 +365,19 @@ foreach y {-32.4 -25.3 -14.3 -6.6 0 4.0} {
 paint_rect m2 40.86 -32.6 41.14 7.2
 
 # n-well over every pfet, with a tap row above joined to vdd at both ends
-paint_rect nwell -16.6 17.3 40.5 32.2
-rect -16.0 31.25 40.0 31.55
+paint_rect nwell -16.6 17.9 40.5 32.8
+rect -16.0 31.85 40.0 32.15
 paint nsc
-rect -16.08 31.25 40.08 31.55
+rect -16.08 31.85 40.08 32.15
 paint li
-rect -16.12 31.25 40.12 31.55
+rect -16.12 31.85 40.12 32.15
 paint nsd
-rect -16.0 31.25 40.0 31.55
+rect -16.0 31.85 40.0 32.15
 sky130::mcon_draw
 foreach x {-15.5 39.5} {
-    via1 $x 31.4
+    via1 $x 32.0
     via2 $x $bus(V,vdd)
-    paint_rect m2 [expr {$x - 0.14}] [expr {$bus(V,vdd) - 0.19}] [expr {$x + 0.14}] 31.53
+    paint_rect m2 [expr {$x - 0.14}] [expr {$bus(V,vdd) - 0.19}] [expr {$x + 0.14}] 32.13
     lassign $busx(V,vdd) low high
     set busx(V,vdd) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }

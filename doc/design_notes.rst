@@ -181,7 +181,7 @@ Drawn leaves in the whole circuit
    In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.
 
 OTA floor plan
-   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion in the schematic's unit order, its two end fingers tied to ``tail`` as dummies. The tail is four rows of 23 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``dy``, ``fx`` and ``fy``. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 4791 um2 (about 73 by 65 um).
+   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion of sixteen two-finger units in the order ``dx fy dy fx fx dy fy dx``, twice, so that each device's four units share the row's centre and both halves of the split pair share it too. Its two end fingers are tied to ``tail`` as dummies. The tail is four rows of 23 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``fy``, ``dy`` and ``fx``, from the bottom, at 1.4 um to 2.8 um spacing. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 5056 um2 (about 74 by 69 um).
 
 Gate via read as a finger index
    The first script passed the mirror units' gate via position to a procedure that read a number as a finger index, so each unit's gate bridge ran 26 um along the pad row. Magic's DRC found it as metal1 and metal2 spacing errors. The via position is now passed as a coordinate.
@@ -196,4 +196,54 @@ Figures lost to the next AC analysis
    The first core OTA deck computed its gain from the transconductance vector of the first AC plot after the second AC analysis, which no longer holds it. The transconductance is kept in a variable.
 
 Inner nodes of the drawn OTA
-   The extraction puts far more wiring capacitance on the fold and mirror nodes than the 10 fF that the schematic carried: about 29.6 fF on ``dx`` and ``dy``, 29.0 fF on ``fx`` and 31.6 fF on ``fy``, against 11.4 fF on ``xd``, 24.2 fF on ``iin`` and 6.6 fF on ``vint``. The largest parts are 7.5 fF to ``tail`` from the 10 um drain strips beside the source strips of the input row, 4 fF to 6 fF to ``vdd``, and 2 fF to 6 fF between the four buses, which run side by side across the whole row. The core row reads 96.07, 79.53 and 118.33 uS at tt, ss_cold and ff_hot. In side runs with the extracted OTA, the ota bench read phase margins with Cp on and off of 69.5 and 58.9 degrees at tt, 71.6 and 59.9 at ss_cold, and 68.0 and 57.7 at ff_hot, against 62.64, 63.30 and 61.75 degrees with Cp off on the schematic. The dump block bench read packet changes of +0.110%, -0.619% and +0.187% at tt, ss_cold and ff_hot, against +0.003%, -0.051% and +0.030% on the schematic and a limit of 0.1%, so the OTA's layout key is not given in signoff/lenif.toml. The ota block bench at tt read 96.07 uS and 80.5 dB, as on the schematic, before its transient stopped at 18.9 ps on a timestep too small at ``vbn``, so its large-signal figures were not measured with the extracted OTA. Shorter drain buses (split per half row, joined at the centre), less metal1 on the input row's strips and spacing between the four buses are the first remedies. This is open.
+   The first drawing put far more wiring capacitance on the fold and mirror nodes than the 10 fF that the schematic carried. Its largest parts were about 7.5 fF from each drain net to ``tail`` through the 10 um metal1 strips beside the source strips, 4 fF to 6 fF to ``vdd`` and 2 fF to 6 fF between the four drain buses, which ran side by side at 0.4 um spacing. In side runs with that extraction, the dump block bench read packet changes of +0.110%, -0.619% and +0.187% at tt, ss_cold and ff_hot for a dump 20% longer, against +0.003%, -0.051% and +0.030% on the schematic and a limit of 0.1%. The ota bench read a phase margin with Cp off of 58.9, 59.9 and 57.7 degrees, against 62.6, 63.3 and 61.8 on the schematic.
+
+   The input row, the cross mirrors and the pfet and nfet cascodes now carry metal1 only over the part of each strip next to its via (a fifth of the input row's strips, two fifths of the others). The input row and the cross mirrors have no top gate pads. The drain buses are spaced further apart, and the input units are ordered so that most neighbouring drain strips belong to nodes that swing together (``dx`` with ``fy``, ``dy`` with ``fx``). The table gives the extracted wiring capacitance (``signoff extract signoff/lenif_core.toml lenif_ota``, capacitance only).
+
+   ======  =============  =======
+   Node    First drawing  Now
+   ======  =============  =======
+   dx      29.6 fF        22.7 fF
+   dy      29.6 fF        23.1 fF
+   fx      29.0 fF        22.6 fF
+   fy      31.6 fF        26.1 fF
+   xd      11.4 fF        10.9 fF
+   iin     24.2 fF        18.6 fF
+   vint    6.6 fF         6.9 fF
+   ======  =============  =======
+
+   The strip metal cut the coupling to ``tail`` to 3.2 fF to 3.4 fF on each drain net. In side runs with the present extraction, the dump block bench reads +0.113%, -0.210% and +0.116% at tt, ss_cold and ff_hot, and the ota bench reads phase margins with Cp on and off of 70.7 and 60.4 degrees at tt, 72.6 and 61.3 at ss_cold, and 69.2 and 59.2 at ff_hot. The core row reads 96.07, 79.53 and 118.33 uS. The OTA's layout key is therefore still not given in signoff/lenif.toml. This is open.
+
+Drain coupling against drain load
+   Side runs of the dump block bench on copies of an extraction, the one with the shield described below, located the tt residual. With every capacitance between two of ``dx``, ``dy``, ``fx`` and ``fy`` moved to ``vss`` at its full value on each node, the packet change read +0.070%, -0.253% and +0.107% at tt, ss_cold and ff_hot. The coupling between the drain nets sets the tt figure, whether the two nodes swing together or against each other, while ss_cold follows the total load on the nodes. A run of the labelled layout without the cross mirrors, and one without the pfets beside them, put about 7.4 fF of the remaining drain-to-drain coupling in the input row and its stubs, 7.4 fF in the mirror row, where each unit's drain stub passes its own gate bar, and 3.1 fF in the boost, clamp and cascode group.
+
+Circuit changes on the extracted OTA
+   Side runs with the extraction edited to match an edited schematic measured three circuit changes, one at a time and together. The table gives the dump block bench's packet change for a dump 20% longer at each corner and the ota bench's phase margin with Cp off at ff_hot. None of the changes is in the schematic yet.
+
+   ====================================  =======  =======  =======  ================
+   Change                                tt       ss_cold  ff_hot   Cp off at ff_hot
+   ====================================  =======  =======  =======  ================
+   none                                  +0.113%  -0.210%  +0.116%  59.2 degrees
+   pfet cascodes M5 at W = 6 um          +0.085%  -0.204%  +0.109%  59.3 degrees
+   96 tail units                         +0.128%  -0.027%  +0.102%  59.1 degrees
+   both                                  +0.099%           +0.095%
+   both, fold clamps M15 at L = 0.75 um  +0.074%  -0.052%  +0.087%
+   both, fold clamps M15 at L = 0.6 um   +0.053%  -0.063%  +0.077%  59.2 degrees
+   ====================================  =======  =======  =======  ================
+
+   The four extra tail units raise the dump block bench's quiescent current at tt from 7.62 uA to 7.93 uA. The phase margin with Cp off at ff_hot stays near 59 degrees under every change, so reaching 60 degrees needs less capacitance on the mirror and fold nodes. The mirror row is the next target, by moving the drain stubs off the gate bars and by shortening the channel between the input and mirror rows.
+
+Drain strip metal read upside down
+   The kit's device procedures take ``viasrc`` for the odd strips and ``viadrn`` for the even strips, and a coverage with a leading "+" anchors the metal1 at the strip's bottom end. The first cut of the cascodes took "+" as the top end, so the metal1 missed every via, and LVS found 41 nets against 21.
+
+Top pad row dropped
+   A device drawn with ``topc 0`` has a box 0.31 um (nfet) or 0.19 um (pfet) shorter, and the script centres each device on its box. On the input row the end dummies' metal1 then missed the moved strips and Magic's DRC found met1.2 errors. The placement now adds the lost height back.
+
+Narrow stubs and buses
+   Metal2 stubs of 0.14 um between their via pads and metal3 buses of 0.3 um gave 288 metal2 and 72 metal3 spacing errors around the vias' own pads, and were dropped.
+
+Shield between the drain buses
+   A metal3 line on ``vss`` between the ``dx``, ``fy`` pair of buses and the ``dy``, ``fx`` pair cut the coupling between ``dy`` and ``fy`` little and added 3.5 fF from ``fy`` to ``vss``. The dump block bench read +0.115%, -0.205% and +0.116%, and the shield was dropped.
+
+Block bench stall with the drawn OTA
+   With the extracted OTA, the ota block bench's transient stops at tt with a timestep too small at ``vbn`` at 18.9 ps, in its first steps rather than at the dump edge. Each option tried clears one case and stops another. At abstol 1e-12, or with Gear integration, or with ``itl4 = 100``, the extracted OTA runs at tt (gm_eff_ratio 0.896, 0.900 and 0.900). On the schematic, ``itl4 = 100`` runs at tt and ff_hot (0.985 and 1.247), but ss_cold then stops at 0.16 ps. Gear integration stops there too, and ``rshunt = 1e12`` stops at the held output's branch. With ``itl4 = 100`` and the default abstol, the schematic at tt and ss_cold and the extracted OTA at tt all stop at 10 ps. The bench keeps abstol 1e-13 alone, which runs the schematic at every corner. This is open.

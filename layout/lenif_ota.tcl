@@ -1,5 +1,5 @@
-# coordinates in um on Magic's 5 nm internal grid; every device is placed with
-# contacts on both gate ends, so its bounding box is centred on its channel
+# coordinates in um on Magic's 5 nm internal grid; a device with contacts on
+# both gate ends has its bounding box centred on its channel
 units internal
 snap internal
 drc off

@@ -245,5 +245,8 @@ Narrow stubs and buses
 Shield between the drain buses
    A metal3 line on ``vss`` between the ``dx``, ``fy`` pair of buses and the ``dy``, ``fx`` pair cut the coupling between ``dy`` and ``fy`` little and added 3.5 fF from ``fy`` to ``vss``. The dump block bench read +0.115%, -0.205% and +0.116%, and the shield was dropped.
 
+Other bus orders and metal4 mirror stubs
+   With the drain buses in the order ``fx``, ``fy``, ``dy``, ``dx`` from the bottom, which shortens the runs where a mirror stub passes an input stub of another net, the drain-to-drain coupling fell by 0.7 fF in all, but ``fx`` rose to 26.0 fF and ``xd`` to 12.1 fF beside each other. Bringing the mirror stubs down on metal4, clear of the input row's metal2 stubs, left every drain net within 0.6 fF of its value. Neither was kept.
+
 Block bench stall with the drawn OTA
    With the extracted OTA, the ota block bench's transient stops at tt with a timestep too small at ``vbn`` at 18.9 ps, in its first steps rather than at the dump edge. Each option tried clears one case and stops another. At abstol 1e-12, or with Gear integration, or with ``itl4 = 100``, the extracted OTA runs at tt (gm_eff_ratio 0.896, 0.900 and 0.900). On the schematic, ``itl4 = 100`` runs at tt and ff_hot (0.985 and 1.247), but ss_cold then stops at 0.16 ps. Gear integration stops there too, and ``rshunt = 1e12`` stops at the held output's branch. With ``itl4 = 100`` and the default abstol, the schematic at tt and ss_cold and the extracted OTA at tt all stop at 10 ps. The bench keeps abstol 1e-13 alone, which runs the schematic at every corner. This is open.

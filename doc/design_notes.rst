@@ -215,7 +215,7 @@ Inner nodes of the drawn OTA
    The strip metal cut the coupling to ``tail`` to 3.2 fF to 3.4 fF on each drain net. In side runs with the present extraction, the dump block bench reads +0.113%, -0.210% and +0.116% at tt, ss_cold and ff_hot, and the ota bench reads phase margins with Cp on and off of 70.7 and 60.4 degrees at tt, 72.6 and 61.3 at ss_cold, and 69.2 and 59.2 at ff_hot. The core row reads 96.07, 79.53 and 118.33 uS. The OTA's layout key is therefore still not given in signoff/lenif.toml. This is open.
 
 Drain coupling against drain load
-   Side runs of the dump block bench on copies of an extraction, the one with the shield described below, located the tt residual. With every capacitance between two of ``dx``, ``dy``, ``fx`` and ``fy`` moved to ``vss`` at its full value on each node, the packet change read +0.070%, -0.253% and +0.107% at tt, ss_cold and ff_hot. The coupling between the drain nets sets the tt figure, whether the two nodes swing together or against each other, while ss_cold follows the total load on the nodes. A run of the labelled layout without the cross mirrors, and one without the pfets beside them, put about 7.4 fF of the remaining drain-to-drain coupling in the input row and its stubs, 7.4 fF in the mirror row, where each unit's drain stub passes its own gate bar, and 3.1 fF in the boost, clamp and cascode group.
+   Side runs of the dump block bench on copies of an extraction, the one with the shield described below, located the tt residual. With every capacitance between two of ``dx``, ``dy``, ``fx`` and ``fy`` moved to ``vss`` at its full value on each node, the packet change read +0.070%, -0.253% and +0.107% at tt, ss_cold and ff_hot. The coupling between the drain nets sets the tt figure, whether the two nodes swing together or against each other, while ss_cold follows the total load on the nodes. Magic extractions of the layout with its buses labelled, one without the cross mirrors and one without the pfets beside them, put about 7.4 fF of the remaining drain-to-drain coupling in the input row and its stubs, 7.4 fF in the mirror row and 3.1 fF in the boost, clamp and cascode group.
 
 Circuit changes on the extracted OTA
    Side runs with the extraction edited to match an edited schematic measured three circuit changes, one at a time and together. The table gives the dump block bench's packet change for a dump 20% longer at each corner and the ota bench's phase margin with Cp off at ff_hot. None of the changes is in the schematic yet.
@@ -231,7 +231,7 @@ Circuit changes on the extracted OTA
    both, fold clamps M15 at L = 0.6 um   +0.053%  -0.063%  +0.077%  59.2 degrees
    ====================================  =======  =======  =======  ================
 
-   The four extra tail units raise the dump block bench's quiescent current at tt from 7.62 uA to 7.93 uA. The phase margin with Cp off at ff_hot stays near 59 degrees under every change, so reaching 60 degrees needs less capacitance on the mirror and fold nodes. The mirror row is the next target, by moving the drain stubs off the gate bars and by shortening the channel between the input and mirror rows.
+   The four extra tail units raise the dump block bench's quiescent current at tt from 7.62 uA to 7.93 uA. The phase margin with Cp off at ff_hot stays near 59 degrees under every change, so reaching 60 degrees needs less capacitance on the mirror and fold nodes. The mirror row is the next target, for example a shorter channel between the input and mirror rows, with the nfet cascodes' six buses moved out of it.
 
 Drain strip metal read upside down
    The kit's device procedures take ``viasrc`` for the odd strips and ``viadrn`` for the even strips, and a coverage with a leading "+" anchors the metal1 at the strip's bottom end. The first cut of the cascodes took "+" as the top end, so the metal1 missed every via, and LVS found 41 nets against 21.

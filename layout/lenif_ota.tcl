@@ -76,7 +76,7 @@ proc stub {channel net x y} {
     set top $bus($channel,$net)
     rect [expr {$x - 0.14}] [expr {min($y, $top) - 0.13}] [expr {$x + 0.14}] [expr {max($y, $top) + 0.13}]
     paint m2
-    lappend stubs [list $x $top]
+    lappend stubs [list $x $top $channel,$net]
     if {[info exists busx($channel,$net)]} {
         lassign $busx($channel,$net) low high
         set busx($channel,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -211,7 +211,7 @@ foreach {strip finger side} {0 0 1 34 33 -1} {
     paint_rect m1 [expr {$sx - 0.115}] -$outer [expr {$sx + 0.115}] -3.45
 }
 
-# tail in four rows of 23 fingers, facing in pairs across the vss and vbn channels
+# tail in four rows of 24 fingers, facing in pairs across the vss and vbn channels
 set tail_rows {
     tail_1 -11.0 A B up
     tail_2 -16.5 B C down
@@ -219,9 +219,9 @@ set tail_rows {
     tail_4 -27.5 D E down
 }
 foreach {name y above below drain_dir} $tail_rows {
-    device $name nfet_01v8 2 2 23 0 $y $above $below
+    device $name nfet_01v8 2 2 24 0 $y $above $below
     set source_dir [expr {$drain_dir eq "up" ? "down" : "up"}]
-    for {set k 0} {$k <= 23} {incr k} {
+    for {set k 0} {$k <= 24} {incr k} {
         if {$k % 2} {
             strap $name $k tail $drain_dir
         } else {
@@ -229,9 +229,9 @@ foreach {name y above below drain_dir} $tail_rows {
         }
     }
     set fingers {}
-    for {set k 0} {$k < 23} {incr k} { lappend fingers $k }
+    for {set k 0} {$k < 24} {incr k} { lappend fingers $k }
     gate $name $fingers vbn $source_dir [finger_x $name 0]
-    foreach k {11 22} {
+    foreach k {12 23} {
         set via_x [finger_x $name $k]
         lassign [pad_edges $name] inner outer
         if {$source_dir eq "up"} {
@@ -280,7 +280,7 @@ foreach {name x} {mirror_dummy_left -13.6 mirror_dummy_right 13.6} {
 }
 
 # boost copies, their switches and the fold clamps beside the mirrors
-device clamp_x pfet_01v8 0.42 1 1 16.5 $mirror_y V M
+device clamp_x pfet_01v8 0.42 0.6 1 16.5 $mirror_y V M
 wire clamp_x {fx vdd} {down up} fx down left
 device switch_x pfet_01v8 1.5 0.15 1 19.0 $mirror_y V M
 wire switch_x {bx fx} {up down} fy down left
@@ -290,11 +290,11 @@ device boost_y pfet_01v8 2 0.15 1 23.4 $mirror_y V M
 wire boost_y {vdd by} {up up} dy down left
 device switch_y pfet_01v8 1.5 0.15 1 25.6 $mirror_y V M
 wire switch_y {by fy} {up down} fx down left
-device clamp_y pfet_01v8 0.42 1 1 28.0 $mirror_y V M
+device clamp_y pfet_01v8 0.42 0.6 1 28.0 $mirror_y V M
 wire clamp_y {fy vdd} {down up} fy down left
-device cascode_fx pfet_01v8 2 0.5 4 31.5 $mirror_y V M viasrc +40 viadrn +40
+device cascode_fx pfet_01v8 1.5 0.5 4 31.5 $mirror_y V M viasrc +40 viadrn +40
 wire cascode_fx {fx xd fx xd fx} {down down down down down} vcp up right
-device cascode_fy pfet_01v8 2 0.5 4 36.5 $mirror_y V M viasrc +40 viadrn +40
+device cascode_fy pfet_01v8 1.5 0.5 4 36.5 $mirror_y V M viasrc +40 viadrn +40
 wire cascode_fy {fy vint fy vint fy} {down down down down down} vcp up right
 
 # cascode bias pfets above the mirrors
@@ -344,10 +344,10 @@ set busx(A,vss) [list 14.7 $high]
 
 # tap rows in the vss channels between the tail rows, tied to the tail's source stubs
 foreach y {-13.9 -24.9} {
-    rect -26.6 [expr {$y - 0.15}] 26.6 [expr {$y + 0.15}]
+    rect -27.8 [expr {$y - 0.15}] 27.8 [expr {$y + 0.15}]
     sky130::subconn_draw
     sky130::mcon_draw
-    for {set k 0} {$k <= 23} {incr k 2} {
+    for {set k 0} {$k <= 24} {incr k 2} {
         via1 [strip_x tail_1 $k] $y
     }
 }
@@ -383,8 +383,18 @@ foreach x {-15.5 39.5} {
 }
 
 # buses and their vias
-foreach stub_end $stubs {
-    via2 {*}$stub_end
+# stubs of one bus closer than metal2 spacing are bridged and share one via
+set last_key ""
+set last_x 0
+foreach stub_end [lsort -index 2 [lsort -real -index 0 $stubs]] {
+    lassign $stub_end x y key
+    if {$key eq $last_key && $x - $last_x < 0.56} {
+        paint_rect m2 [expr {$last_x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+        continue
+    }
+    via2 $x $y
+    set last_key $key
+    set last_x $x
 }
 foreach key [array names busx] {
     lassign $busx($key) low high

@@ -11,12 +11,13 @@ C {ipin.sym} -200 -240 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -200 -220 0 0 {name=p5 lab=vref}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=iin}
 C {opin.sym} -200 -180 0 0 {name=p7 lab=vint}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail W=184 L=2 nf=92 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail W=192 L=2 nf=96 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l11 lab=vss}
-T {tail 4.1 uA at tt, 92 bias units} 60 -20 0 0 0.2 0.2 {}
+T {tail about 4.3 uA at tt, 96 bias units} 60 -20 0 0 0.2 0.2 {}
+T {four more than 92 cut the drawn OTA's dump change at ss_cold} 60 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1a W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l12 lab=dy}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=vref}
@@ -59,13 +60,13 @@ C {lab_pin.sym} 620 -430 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l41 lab=dy}
 C {lab_pin.sym} 620 -370 0 0 {name=l42 lab=fy}
 C {lab_pin.sym} 620 -400 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M5a W=8 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M5a W=6 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l44 lab=fx}
 C {lab_pin.sym} 180 200 0 0 {name=l45 lab=vcp}
 C {lab_pin.sym} 220 230 0 0 {name=l46 lab=xd}
 C {lab_pin.sym} 220 200 0 0 {name=l47 lab=vdd}
-T {pmos cascodes} 260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M5b W=8 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pmos cascodes, W = 6 in 1.5 um fingers keeps the drawn fx and fy light} 260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M5b W=6 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l48 lab=fy}
 C {lab_pin.sym} 580 200 0 0 {name=l49 lab=vcp}
 C {lab_pin.sym} 620 230 0 0 {name=l50 lab=vint}
@@ -147,14 +148,14 @@ C {lab_pin.sym} 2220 -230 0 0 {name=l104 lab=bx}
 C {lab_pin.sym} 2180 -200 0 0 {name=l105 lab=fy}
 C {lab_pin.sym} 2220 -170 0 0 {name=l106 lab=fx}
 C {lab_pin.sym} 2220 -200 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -430 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 2580 -400 0 0 {name=l109 lab=fx}
 C {lab_pin.sym} 2620 -370 0 0 {name=l110 lab=fx}
 C {lab_pin.sym} 2620 -400 0 0 {name=l111 lab=vdd}
 T {fold clamps, off at rest: a collapsed fold node held the boost on} 2660 -420 0 0 0.2 0.2 {}
-T {past the dip, L = 1 lets the boost run a little longer, which evens the dump settling over corners} 2660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L = 0.6 ends the boost sooner past the dip, which trims the drawn OTA's dump change at tt and ff_hot} 2660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l113 lab=fy}
 C {lab_pin.sym} 2620 -170 0 0 {name=l114 lab=fy}

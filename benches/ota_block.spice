@@ -28,7 +28,10 @@ cp cp 0 1p
 xdump iin gate cp 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 vgate gate0 0 pulse(0 {vdd} 100n 2n 2n 200n 10u)
 rgate gate0 gate 1k
-.ic v(cp)=0.15
+* cp is precharged through 1 GOhm rather than by .ic, which stalls the transient in
+* its first steps. The dump switch's leakage moves cp's start, so it is measured.
+vpre pre 0 dc 0.15
+rpre pre cp 1e9
 
 * open-loop copy with its output held
 * It gets its own bias and inputs: sharing them with the closed loop stalls the
@@ -110,9 +113,11 @@ let err_before = 999
 let dip_area = 999
 let vint_before = 999
 let vint_after = 999
+let cp_before = 999
 let cp_after = 999
 meas tran err_before find err at=99n > /dev/null
 meas tran vint_before find v(vint) at=99n > /dev/null
+meas tran cp_before find v(cp) at=99n > /dev/null
 let shift = err - err_before
 let abserr = abs(shift)
 meas tran dip min shift from=100n to=350n > /dev/null
@@ -121,7 +126,7 @@ meas tran tailext min v(xint.xota.tail) from=100n to=350n > /dev/null
 meas tran dip_area integ shift from=100n to=590n > /dev/null
 meas tran vint_after find v(vint) at=590n > /dev/null
 meas tran cp_after find v(cp) at=590n > /dev/null
-if dip > 1 or tsettle > 1 or tailext > 1 or err_before > 1 or dip_area > 1 or vint_after > 1.8 or cp_after > 1
+if dip > 1 or tsettle > 1 or tailext > 1 or err_before > 1 or dip_area > 1 or vint_after > 1.8 or cp_before > 1 or cp_after > 1
   echo "a transient measure failed"
   quit 1
 end
@@ -132,7 +137,7 @@ echo "settle_ns = $&settle_ns"
 echo "tail_v = $&tailext"
 
 * charge the output returned: Cp's share through Cint plus the 1.05 pF at vint
-let returned = 1p * (cp_after - 0.15) + 1.05p * (vint_after - vint_before)
+let returned = 1p * (cp_after - cp_before) + 1.05p * (vint_after - vint_before)
 let gm_eff_ratio = returned / (-dip_area * $gm_value)
 echo "gm_eff_ratio = $&gm_eff_ratio"
 

@@ -181,7 +181,7 @@ Drawn leaves in the whole circuit
    In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.
 
 OTA floor plan
-   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion of sixteen two-finger units in the order ``dx fy dy fx fx dy fy dx``, twice, so that each device's four units share the row's centre and both halves of the split pair share it too. Its two end fingers are tied to ``tail`` as dummies. The tail is four rows of 23 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``fy``, ``dy`` and ``fx``, from the bottom, at 1.4 um to 2.8 um spacing. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 5056 um2 (about 74 by 69 um).
+   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion of sixteen two-finger units in the order ``dx fy dy fx fx dy fy dx``, twice, so that each device's four units share the row's centre and both halves of the split pair share it too. Its two end fingers are tied to ``tail`` as dummies. The tail is four rows of 24 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``fy``, ``dy`` and ``fx``, from the bottom, at 1.4 um to 2.8 um spacing. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 5056 um2 (about 74 by 69 um).
 
 Gate via read as a finger index
    The first script passed the mirror units' gate via position to a procedure that read a number as a finger index, so each unit's gate bridge ran 26 um along the pad row. Magic's DRC found it as metal1 and metal2 spacing errors. The via position is now passed as a coordinate.
@@ -218,7 +218,7 @@ Drain coupling against drain load
    Side runs of the dump block bench on copies of an extraction, the one with the shield described below, located the tt residual. With every capacitance between two of ``dx``, ``dy``, ``fx`` and ``fy`` moved to ``vss`` at its full value on each node, the packet change read +0.070%, -0.253% and +0.107% at tt, ss_cold and ff_hot. The coupling between the drain nets sets the tt figure, whether the two nodes swing together or against each other, while ss_cold follows the total load on the nodes. Magic extractions of the layout with its buses labelled, one without the cross mirrors and one without the pfets beside them, put about 7.4 fF of the remaining drain-to-drain coupling in the input row and its stubs, 7.4 fF in the mirror row and 3.1 fF in the boost, clamp and cascode group.
 
 Circuit changes on the extracted OTA
-   Side runs with the extraction edited to match an edited schematic measured three circuit changes, one at a time and together. The table gives the dump block bench's packet change for a dump 20% longer at each corner and the ota bench's phase margin with Cp off at ff_hot. None of the changes is in the schematic yet.
+   Side runs with the extraction edited to match an edited schematic measured three circuit changes, one at a time and together. The table gives the dump block bench's packet change for a dump 20% longer at each corner and the ota bench's phase margin with Cp off at ff_hot. The last row is now in the schematic and the layout.
 
    ====================================  =======  =======  =======  ================
    Change                                tt       ss_cold  ff_hot   Cp off at ff_hot
@@ -249,4 +249,13 @@ Other bus orders and metal4 mirror stubs
    With the drain buses in the order ``fx``, ``fy``, ``dy``, ``dx`` from the bottom, which shortens the runs where a mirror stub passes an input stub of another net, the drain-to-drain coupling fell by 0.7 fF in all, but ``fx`` rose to 26.0 fF and ``xd`` to 12.1 fF beside each other. Bringing the mirror stubs down on metal4, clear of the input row's metal2 stubs, left every drain net within 0.6 fF of its value. Neither was kept.
 
 Block bench stall with the drawn OTA
-   With the extracted OTA, the ota block bench's transient stops at tt with a timestep too small at ``vbn`` at 18.9 ps, in its first steps rather than at the dump edge. Each option tried clears one case and stops another. At abstol 1e-12, or with Gear integration, or with ``itl4 = 100``, the extracted OTA runs at tt (gm_eff_ratio 0.896, 0.900 and 0.900). On the schematic, ``itl4 = 100`` runs at tt and ff_hot (0.985 and 1.247), but ss_cold then stops at 0.16 ps. Gear integration stops there too, and ``rshunt = 1e12`` stops at the held output's branch. With ``itl4 = 100`` and the default abstol, the schematic at tt and ss_cold and the extracted OTA at tt all stop at 10 ps. The bench keeps abstol 1e-13 alone, which runs the schematic at every corner. This is open.
+   With the extracted OTA, the ota block bench's transient stops at tt with a timestep too small at ``vbn`` at 18.9 ps, in its first steps rather than at the dump edge. Each option tried clears one case and stops another. At abstol 1e-12, or with Gear integration, or with ``itl4 = 100``, the extracted OTA runs at tt (gm_eff_ratio 0.896, 0.900 and 0.900). On the schematic, ``itl4 = 100`` runs at tt and ff_hot (0.985 and 1.247), but ss_cold then stops at 0.16 ps. Gear integration stops there too, and ``rshunt = 1e12`` stops at the held output's branch. With ``itl4 = 100`` and the default abstol, the schematic at tt and ss_cold and the extracted OTA at tt all stop at 10 ps. The stall came from the ``.ic`` that precharged Cp, as the next entry describes.
+
+Drawn OTA with the narrower cascodes
+   The pfet cascodes M5 are drawn as four 1.5 um fingers, the fold clamps M15 at L = 0.6 um and the tail as four rows of 24 fingers. In side runs with the extraction of this layout, the dump block bench reads packet changes of +0.051%, -0.064% and +0.074% at tt, ss_cold and ff_hot for a dump 20% longer. The ota bench reads phase margins with Cp on and off of 70.7 and 60.4 degrees at tt, 72.8 and 61.4 at ss_cold, and 69.2 and 59.2 at ff_hot. The core row reads 99.80, 82.57 and 122.80 uS. The ota block bench on the extraction reads a gm_eff_ratio of 0.836, 0.718 and 1.034, so ss_cold keeps only 0.018 above its floor of 0.7. The leaf is still 5056 um2.
+
+Tail stubs beside the input row's tail stubs
+   With 24 fingers a row, the tail rows' strips moved by half a pitch, and the stubs of their seventh and seventeenth strips came within 0.39 um of the input row's tail stubs on the same bus. Magic's DRC found met2.2 and via2.2 errors there. Stubs of one bus closer than 0.56 um are now bridged on metal2 at the bus and share one via2.
+
+Precharge by .ic stalls the block bench
+   The ``.ic`` that precharged Cp to 0.15 V stalled the ota block bench's transient at its first time point (1.25 ps), on the schematic at ss_cold with the new sizes and on the earlier extraction at tt. Without the ``.ic`` both ran. Gear integration, cshunt 1e-18, xmu 0.49, gmin 1e-13, the default abstol, chgtol 1e-16, a maximum step of 0.1 ns, noopiter, a reset before the transient and pivrel 1e-2 each stopped at the same point. Cp is now precharged from 0.15 V through 1 GOhm, and the charge returned is taken from Cp's voltage at 99 ns. A first path of 100 GOhm let the dump switch's leakage move Cp's start, which deepened the dip and read 0.806 instead of 0.836 at tt on the extraction while the formula still assumed 0.15 V. With the 1 GOhm path the bench reads Gm of 99.79, 87.32 and 117.41 uS, gain of 80.40, 80.41 and 82.22 dB and a gm_eff_ratio of 0.899, 0.763 and 1.114 at tt, ss_cold and ff_hot on the schematic, and 99.80, 82.57 and 122.80 uS, 80.39, 80.49 and 82.07 dB and 0.836, 0.718 and 1.034 on the extraction. The schematic at tt read 0.900 with the ``.ic``.

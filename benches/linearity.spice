@@ -15,19 +15,19 @@ wrdata linearity_1u.txt iset pulse fire iin vref vdd
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 80u 0 20n
+tran 10n 92u 0 20n
 let fire = v(xdut.fire)
 wrdata linearity_100n.txt iset pulse fire iin vref vdd
 
 alterparam level=10n
 reset
-tran 10n 600u 0 400n
+tran 10n 720u 0 400n
 let fire = v(xdut.fire)
 wrdata linearity_10n.txt iset pulse fire iin vref vdd
 
 alterparam level=1n
 reset
-tran 10n 5.5m 0 2u
+tran 10n 6.7m 0 2u
 let fire = v(xdut.fire)
 wrdata linearity_1n.txt iset pulse fire iin vref vdd
 rusage everything

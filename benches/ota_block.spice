@@ -41,7 +41,10 @@ cvth_open vth_open 0 20f
 xopen vdda 0 vbn_open vbp_open vin vneg vout lenif_ota
 vin vin 0 dc 0.65 ac 1
 vneg vneg 0 dc 0.65
-vout vout 0 dc 0.9 ac 0
+* 1 Ohm in series with the held output, because the bare source stalled the
+* transient at tt on the drawn OTA with a timestep too small at its branch
+vout vout_source 0 dc 0.9 ac 0
+rout vout_source vout 1
 
 .save i(vin) v(iin) v(vref) v(vint) v(cp) v(xint.xota.tail) i(vdd) i(vout)
 

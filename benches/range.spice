@@ -15,25 +15,25 @@ wrdata range_1u.txt iset pulse fire vdd
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 80u 0 20n
+tran 10n 92u 0 20n
 let fire = v(xdut.fire)
 wrdata range_100n.txt iset pulse fire vdd
 
 alterparam level=10n
 reset
-tran 10n 600u 0 400n
+tran 10n 720u 0 400n
 let fire = v(xdut.fire)
 wrdata range_10n.txt iset pulse fire vdd
 
 alterparam level=1n
 reset
-tran 10n 5.5m 0 2u
+tran 10n 6.7m 0 2u
 let fire = v(xdut.fire)
 wrdata range_1n.txt iset pulse fire vdd
 
 alterparam level=300p
 reset
-tran 10n 18m 0 2u
+tran 10n 22m 0 2u
 let fire = v(xdut.fire)
 wrdata range_300p.txt iset pulse fire vdd
 rusage everything

@@ -279,6 +279,9 @@ Block bench stall with the drawn OTA
 Drawn OTA with the narrower cascodes
    The pfet cascodes M5 are drawn as four 1.5 um fingers, the fold clamps M15 at L = 0.6 um and the tail as four rows of 24 fingers. In side runs with the extraction of this layout, the dump block bench reads packet changes of +0.051%, -0.064% and +0.074% at tt, ss_cold and ff_hot for a dump 20% longer. The ota bench reads phase margins with Cp on and off of 70.7 and 60.4 degrees at tt, 72.8 and 61.4 at ss_cold, and 69.2 and 59.2 at ff_hot. The core row reads 99.80, 82.57 and 122.80 uS. The ota block bench on the extraction reads a gm_eff_ratio of 0.836, 0.718 and 1.034, so ss_cold keeps only 0.018 above its floor of 0.7. The leaf is still 5056 um2.
 
+Virtual ground at ss_cold on the drawn core
+   With every leaf extracted and the fold clamps at L = 0.6 um, the linearity bench read a period-averaged virtual ground error of -5.30 mV at 1 uA at ss_cold, against -3.60 mV with the OTA's schematic and the other leaves extracted, and a limit of 5 mV. The shorter clamps end the boost early, so the OTA returns less charge in a dip (gm_eff_ratio 0.718 at ss_cold). The clamps are now L = 0.8 um. On the drawn core the error reads -4.92 mV at ss_cold, the ota block bench reads a gm_eff_ratio of 0.737 at ss_cold and 1.081 at ff_hot, the dump block bench reads -0.085% at ss_cold and +0.074% at ff_hot, and the ota bench reads 69.7 and 60.0 degrees with Cp on and off at ff_hot. A 22 um Cint load with the 0.6 um clamps read -4.90 mV but a packet change of -0.140% at ss_cold, so it was not kept. Both the virtual ground at ss_cold and the dump change at ss_cold keep under 0.1 mV and 0.02% of room. These are side runs of ``signoff sim`` on the extracted leaves. With the 0.8 um clamps the ota block bench stalled again at tt, at 0.27 ns with a timestep too small at the held output of its open-loop copy. A 1 Ohm resistor in series with that held output clears it at every corner, and gm reads 99.8, 82.6 and 122.8 uS and the gm_eff_ratio 0.867, 0.737 and 1.081 at tt, ss_cold and ff_hot. itl4 of 100 still stalled at tt, and Gear integration at ff_hot.
+
 Tail stubs beside the input row's tail stubs
    With 24 fingers a row, the tail rows' strips moved by half a pitch, and the stubs of their seventh and seventeenth strips came within 0.39 um of the input row's tail stubs on the same bus. Magic's DRC found met2.2 and via2.2 errors there. Stubs of one bus closer than 0.56 um are now bridged on metal2 at the bus and share one via2.
 

@@ -280,7 +280,7 @@ foreach {name x} {mirror_dummy_left -13.6 mirror_dummy_right 13.6} {
 }
 
 # boost copies, their switches and the fold clamps beside the mirrors
-device clamp_x pfet_01v8 0.42 0.6 1 16.5 $mirror_y V M
+device clamp_x pfet_01v8 0.42 0.8 1 16.5 $mirror_y V M
 wire clamp_x {fx vdd} {down up} fx down left
 device switch_x pfet_01v8 1.5 0.15 1 19.0 $mirror_y V M
 wire switch_x {bx fx} {up down} fy down left
@@ -290,7 +290,7 @@ device boost_y pfet_01v8 2 0.15 1 23.4 $mirror_y V M
 wire boost_y {vdd by} {up up} dy down left
 device switch_y pfet_01v8 1.5 0.15 1 25.6 $mirror_y V M
 wire switch_y {by fy} {up down} fx down left
-device clamp_y pfet_01v8 0.42 0.6 1 28.0 $mirror_y V M
+device clamp_y pfet_01v8 0.42 0.8 1 28.0 $mirror_y V M
 wire clamp_y {fy vdd} {down up} fy down left
 device cascode_fx pfet_01v8 1.5 0.5 4 31.5 $mirror_y V M viasrc +40 viadrn +40
 wire cascode_fx {fx xd fx xd fx} {down down down down down} vcp up right

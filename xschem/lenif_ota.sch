@@ -148,14 +148,14 @@ C {lab_pin.sym} 2220 -230 0 0 {name=l104 lab=bx}
 C {lab_pin.sym} 2180 -200 0 0 {name=l105 lab=fy}
 C {lab_pin.sym} 2220 -170 0 0 {name=l106 lab=fx}
 C {lab_pin.sym} 2220 -200 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M15a W=0.42 L=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -430 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 2580 -400 0 0 {name=l109 lab=fx}
 C {lab_pin.sym} 2620 -370 0 0 {name=l110 lab=fx}
 C {lab_pin.sym} 2620 -400 0 0 {name=l111 lab=vdd}
 T {fold clamps, off at rest: a collapsed fold node held the boost on} 2660 -420 0 0 0.2 0.2 {}
-T {L = 0.6 ends the boost sooner past the dip, which trims the drawn OTA's dump change at tt and ff_hot} 2660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L = 0.8 ends the boost soon enough past the dip for the drawn OTA's dump change, and late enough for the virtual ground at ss_cold} 2660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M15b W=0.42 L=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l113 lab=fy}
 C {lab_pin.sym} 2620 -170 0 0 {name=l114 lab=fy}

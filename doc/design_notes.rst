@@ -158,7 +158,7 @@ Icarus behind a rejected step
    d_cosim cannot take Icarus back when ngspice rejects a time step, and logs a time reversal. In the 1 uA half of the decision bench this happens a few times a run, 50 ps to 85 ps each, when ``valid`` falls. A reversal that short moves an input edge by as much, so the bench counts and prints them and fails only on one longer than 1 ns.
 
 Decision bench at trtol 1
-   ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices and says so in its log. A single adc_bridge, even on the static ``rst_n``, doubled the timepoints of a 36 us stretch of the 1 uA half (52,800 against 25,700) and cut the steps around each packet to about 10 ps. The bench sets ``xtrtol`` to 7, the value every other bench runs at, and the same stretch then took 3,294 timepoints against 3,363 without any XSPICE device. A square ``clk`` cost about 18 timepoints a corner, 21% of the 10 nA half, so ``clk`` is now a sine that the input bridge squares.
+   ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices and says so in its log. A single adc_bridge, even on the static ``rst_n``, doubled the timepoints of a 36 us stretch of the 1 uA half (52,800 against 25,700) and cut the steps around each packet to about 10 ps. The bench sets ``xtrtol`` to 7, the value every other bench runs at, and the same stretch then took 3,294 timepoints against 3,363 without any XSPICE device. A square ``clk`` cost about 18 timepoints at each of its corners, 21% of the 10 nA half, so ``clk`` is now a sine that the input bridge squares.
 
 Slow settling inside the lock tolerance
    After the step to 1 uA the intervals lengthen from 515.6 ns to 518.3 ns over about ten packets, which is inside the 2% lock tolerance. A rate window that started at lock read 0.07% high over 16 intervals, and the 77-packet plateau diluted it to about 0.02%. Rate windows now start no earlier than 5 us into a plateau, so a 13 us plateau reads within 0.01% of the long one.

@@ -85,35 +85,35 @@ Its planted fault tests/faults/cint_unit_open.patch stops the bottom-plate wirin
 
 ## Results
 
-The figures below come from one `signoff run signoff/lenif.toml -j 6` of an earlier commit of this work, in which lenif_cint, lenif_packet and lenif_comp_pair were simulated from their capacitance-only extraction and lenif_ota from its schematic with inner wire loads of 10 fF and 3 fF, with the fold clamps at 1 um and the earlier ota_block deck (whose transient stalled at tt, so ota_gm, ota_gain and ota_large_signal read no value there). lenif_bias, lenif_comp_stage and lenif_phase are schematics with junction areas, and estimated wire loads stand for the routes between leaves. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
+Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from one `signoff run signoff/lenif.toml` in a clean clone of this commit (`.ci/run`), and the bench figures from the same run's logs. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical | rate ratio 9.5 to 10.5 | 9.807 |  |  | met |
-| function | rate ratio 9.5 to 10.5 | 9.807 | 9.790 | 9.827 | met |
-| linearity | at most 2 % | 1.278 % | 1.391 % | 1.153 % | met |
-| linearity_mismatch | at most 2 % over 20 samples at tt | 0.259 % to 1.398 % | | | met |
-| virtual_ground | at most 5 mV | 0.39 mV | 3.60 mV | 1.94 mV | met |
-| supply_step | at most 0.3 % | 0.178 % | 0.205 % | 0.183 % | met |
-| decision | at least 4 correct bits | 4 | 4 | 4 | met |
-| supply_current | at most 12 uA at tt | 11.01 uA |  |  | met |
-| ota_phase_margin | at least 55 degrees, Cp on and off | 72.7, 63.2 | 74.5, 63.7 | 71.6, 62.4 | met |
-| bias_startup | at most 20 us | 3.04 us | 5.95 us | 1.04 us | met |
-| linearity_stretch (stretch) | at most 0.5 % | 1.278 % | 1.391 % | 1.153 % | missed |
-| range_300p (stretch), at 70 C | at most 2 % | 0.161 % | 0.182 % | 0.129 % | met |
-| gain (reported) |  | 1.917 kHz/nA | 1.698 kHz/nA | 2.182 kHz/nA |  |
+| function_typical | rate ratio 9.5 to 10.5 | 9.817 |  |  | met |
+| function | rate ratio 9.5 to 10.5 | 9.817 | 9.812 | 9.832 | met |
+| linearity | at most 2 % | 1.214 % | 1.214 % | 1.121 % | met |
+| linearity_mismatch | at most 2 % over 20 samples at tt | 0.480 % to 1.597 % | | | met |
+| virtual_ground | at most 5 mV | 1.63 mV | 4.92 mV | 0.76 mV | met |
+| supply_step | at most 0.3 % | 0.185 % | 0.288 % | 0.174 % | met |
+| decision | at least 4 correct bits |  | 4 |  | met |
+| supply_current | at most 12 uA at tt | 11.25 uA |  |  | met |
+| ota_phase_margin | at least 55 degrees, Cp on and off | 71.1, 61.0 | 73.0, 61.8 | 69.7, 60.0 | met |
+| bias_startup | at most 20 us | 3.66 us | 6.54 us | 0.00 us | met |
+| linearity_stretch (stretch) | at most 0.5 % | 1.214 % | 1.214 % | 1.121 % | missed |
+| range_300p (stretch), at 70 C | at most 2 % | 0.160 % | 0.183 % | 0.130 % | met |
+| gain (reported) |  | 1.919 kHz/nA | 1.695 kHz/nA | 2.187 kHz/nA |  |
 
 | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| interval_spread | at least 90 % | 99.97 % | 99.99 % | 99.97 % |
+| interval_spread | at least 90 % | 99.95 % | 99.97 % | 99.88 % |
 | fire_single_edge | 0 | 0 | 0 | 0 |
 | unpaired_trips | 0 | 0 | 0 | 0 |
-| dump_settling | at most 0.1 % | 0.019 % | 0.069 % | 0.007 % |
-| supply_known_vpre | 0.27 % to 0.33 % | 0.305 % | 0.305 % | 0.305 % |
-| supply_known_vref | -0.33 % to -0.27 % | -0.317 % | -0.317 % | -0.320 % |
-| ota_gm | at least 78 uS |  |  |  |
-| ota_gain | at least 60 dB |  |  |  |
-| ota_large_signal | 0.7 to 1.9 |  |  |  |
+| dump_settling | at most 0.1 % | 0.048 % | 0.085 % | 0.074 % |
+| supply_known_vpre | 0.27 % to 0.33 % | 0.306 % | 0.308 % | 0.300 % |
+| supply_known_vref | -0.33 % to -0.27 % | -0.317 % | -0.317 % | -0.325 % |
+| ota_gm | at least 78 uS | 99.8 uS | 82.6 uS | 122.8 uS |
+| ota_gain | at least 60 dB | 80.4 dB | 80.5 dB | 82.1 dB |
+| ota_large_signal | 0.7 to 1.9 | 0.867 | 0.737 | 1.081 |
 | comparator_hysteresis | 5 mV to 6 mV | 5.70 mV | 5.56 mV | 5.76 mV |
 | comparator_edge | at most 2 ns | 0.47 ns | 0.56 ns | 0.44 ns |
 | phase_gap | at least 10 ns | 18.3 ns | 23.1 ns | 14.0 ns |
@@ -129,20 +129,20 @@ The figures below come from one `signoff run signoff/lenif.toml -j 6` of an earl
 
 | Bench figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rate at 100 nA and at 1 uA, kHz (function) | 192.99, 1892.7 | 171.11, 1675.2 | 219.54, 2157.4 |
-| Supply current at 1 uA, uA (function) | 11.01 | 8.76 | 15.17 |
-| Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity) | -176.4, 190 | -183.0, 245 | -168.8, 141 |
-| OTA quiescent current, uA (ota_block) | 7.62 | 6.07 | 10.26 |
+| Rate at 100 nA and at 1 uA, kHz (function) | 193.19, 1896.5 | 170.67, 1674.7 | 220.01, 2163.1 |
+| Supply current at 1 uA, uA (function) | 11.25 | 8.58 | 16.00 |
+| Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity) | -175.1, 174 | -181.5, 234 | -167.6, 141 |
+| OTA quiescent current, uA (ota_block) | 7.92 | 5.96 | 11.16 |
 | Comparator release at 5 mV of overdrive, ns, and current, uA (comp_block) | 84.3, 0.81 | 85.0, 0.78 | 84.5, 0.87 |
 | Dump and hold-off, ns, and generator current at 2 MHz, uA (phase_block) | 194.6, 107.9, 1.26 | 249.1, 140.6, 1.02 | 147.3, 80.4, 1.98 |
-| Decision counts at 10 nA, reference, +4 %, -4 % (decide) | 96, 101, 96 | 85, 89, 85 | 108, 114, 108 |
-| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | 95, 98, 95 | 83, 87, 84 | 107, 112, 109 |
+| Decision counts at 10 nA, reference, +4 %, -4 % (decide) | , ,  | 85, 88, 85 | , ,  |
+| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | , ,  | 83, 87, 83 | , ,  |
 
 The project's own rows above hold block budgets and bench checks. The rates follow the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell (about 18 fF on `cp`, most of it metal4 over the bottom plate counted again by the extraction, see doc/design_notes.rst). The gain is reported and not bound. The decision windows are 500 `clk` periods, at 100 kHz for 10 nA and 10 MHz for 1 uA, and the -4 % step is taken from the +4 % level.
 
 The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5 % would need an OTA Gm of about 330 uS, which the supply row does not allow. The virtual ground at ss_cold and the packet change for a longer dump at ss_cold are the rows with the least room on the drawn core. They pull the OTA's fold clamps in opposite directions, and the 0.8 um clamps leave both met by under 0.1 mV and 0.02 % (doc/design_notes.rst, Layout).
 
-With lenif_ota drawn and extracted, side runs with `signoff sim` read a virtual ground error of -4.92 mV at ss_cold, a packet change of -0.085 % at ss_cold and +0.074 % at ff_hot for a dump 20 % longer, and 69.7 and 60.0 degrees of phase margin with Cp on and off at ff_hot (doc/design_notes.rst, Layout).
+A rehearsal run of the same benches with lenif_ota still on its schematic (inner wire loads of 10 fF and 3 fF) and the other three drawn leaves extracted read a worst linearity error of 1.391 % (ss_cold), 0.259 % to 1.398 % over the 20 mismatch samples, a virtual ground error of 3.60 mV at ss_cold, a worst supply step of 0.205 %, 11.01 uA at tt and phase margins with Cp off of 63.2, 63.7 and 62.4 degrees. The drawn OTA's wiring (22 fF to 26 fF on each fold and mirror node) takes the difference.
 
 The planted fault no_startup, which removes the bias start-up branch, fails bias_startup at every corner.
 
@@ -152,22 +152,29 @@ signoff/pending lists every open item with its reason.
 
 ## CPU time
 
-Each run of a bench is one ngspice thread, and the decision bench runs two at once for each corner. The table gives the thread time of each bench over its corners and samples in the `signoff run` above, read from the start and end times of each run's files, with nothing else running on the eight cores. The same `.ci/run` used 196.2 CPU minutes in all, against the 240 that 30 minutes on eight cores gives.
+Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` named under Results, read from the start and end times of each run's files, with nothing else running on the eight cores. This machine is of the slower kind: the function bench of the landed first cut (125 us at tt) took 184 s here, against 78 s on the machine whose table gave 227 thread minutes.
 
-| Bench | Runs | Thread minutes |
-|---|---|---|
-| decide | 3 corners, 2 processes each | 115.2 |
-| linearity | 3 corners and 20 mismatch samples | 76.9 |
-| range | 3 corners at 70 C | 15.1 |
-| supply | 3 corners, each also with two reference steps | 9.2 |
-| function | 3 corners | 4.7 |
-| startup | 3 corners | 2.9 |
-| phase_block, comp_block, dump_block, ota, ota_block | 3 corners, and 20 samples of comp_block | 2.9 |
-| Sum | | 226.8 |
+| Bench | Runs | Thread minutes, drawn core | Longest run, minutes |
+|---|---|---|---|
+| linearity | 3 corners and 20 mismatch samples | 230.8 | 11.6 |
+| decide | 3 corners, two halves each | about 190 | about 77 |
+| supply | 3 corners, each also with two reference steps | 44.6 | 5.8 |
+| range | 3 corners at 70 C | 42.4 | 15.5 |
+| function | 3 corners | 24.5 | 9.5 |
+| phase_block, comp_block | 3 corners and 20 samples each | 14.3 | 0.6 |
+| startup, dump_block, ota, ota_block | 3 corners each | 13.4 | 3.8 |
+| Sum | | about 560 | |
 
-The whole `signoff run` took 31.8 minutes on eight cores, and the whole `.ci/run` 32.5 minutes, which misses the 30 minutes that CI aims at by about two minutes. The decision bench sets the tail: each of its corners takes about 19 minutes in two processes.
+This misses the bound of 120 thread minutes by far. A rehearsal run with lenif_ota still on its schematic took 250.7 thread minutes on this machine, with helper jobs running beside it, so the bench cuts below halved the cost of every whole-circuit run, and the drawn OTA's extraction then doubled it again. A whole `.ci/run` takes about 110 minutes of wall time on eight cores here, so a machine with two cores cannot finish it within CI's 120 minutes. This is the first open item of the bench set.
 
-Each plateau of the linearity and range benches runs as its own transient with a maximum step scaled to its period: 20 ns at 1 uA and 100 nA, 100 ns at 10 nA, 500 ns at 1 nA and 1 us at 300 pA. A side run of the linearity bench at tt with every maximum step halved moved the rates by at most 0.010 % (at 100 nA) and the worst residual from -1.401 % to -1.404 %. The decision bench at tt with both maximum steps halved (250 ns at 10 nA and 20 ns at 1 uA in CI) gave the same counts in every window. The supply bench runs at 10 ns, because at 20 ns a one-off late trip moved its eight-interval windows by 0.07 %.
+The bench set was cut as follows, each change checked against a run at half its step or a tighter tolerance:
+- ngspice cuts its transient tolerance trtol from 7 to 1 in any deck with XSPICE devices, which doubled the timepoints of the analog blocks in the decision bench. The bench sets `xtrtol` back to 7.
+- The decision bench runs at reltol 1e-4, its halves one after the other, from a sine `clk` that the counter's input bridge squares, and with a 1 us maximum step at 10 nA. Against reltol 1e-5 one 10 nA window gained or lost one packet and every rise bit held (99, 103, 98 against 99, 102, 99 at tt). Against a 500 ns step the 10 nA counts were 96, 101, 96 against 97, 100, 96, and the 1 uA counts were equal.
+- Rate windows start 5 us into a plateau, where the 1 uA intervals have settled to 0.01 %, so the 1 uA plateaus run 13 us instead of 40 us. At tt the 1 uA rate moved from 1929.6 kHz (77 packets) to 1929.4 kHz.
+- The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
+- reltol stays 1e-5 for the rate benches: at 3e-5 the 1 uA rate moved by -0.08 %. Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
+
+The cost of a rate bench is now its packets: each packet event takes about 460 timepoints and 2800 Newton iterations at 10 nA in the decision bench, whatever the step between packets. The capacitance-only extraction of lenif_ota, with its coupling between the fold and mirror nodes, about doubled the time of every whole-circuit run against the rehearsal.
 
 ## Commands
 

@@ -95,7 +95,7 @@ Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, len
 | linearity_mismatch | at most 2 % over 20 samples at tt | 0.480 % to 1.597 % | | | met |
 | virtual_ground | at most 5 mV | 1.63 mV | 4.92 mV | 0.76 mV | met |
 | supply_step | at most 0.3 % | 0.185 % | 0.288 % | 0.174 % | met |
-| decision | at least 4 correct bits |  | 4 |  | met |
+| decision | at least 4 correct bits | 4 | 4 | 4 | met |
 | supply_current | at most 12 uA at tt | 11.25 uA |  |  | met |
 | ota_phase_margin | at least 55 degrees, Cp on and off | 71.1, 61.0 | 73.0, 61.8 | 69.7, 60.0 | met |
 | bias_startup | at most 20 us | 3.66 us | 6.54 us | 0.00 us | met |
@@ -135,8 +135,8 @@ Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, len
 | OTA quiescent current, uA (ota_block) | 7.92 | 5.96 | 11.16 |
 | Comparator release at 5 mV of overdrive, ns, and current, uA (comp_block) | 84.3, 0.81 | 85.0, 0.78 | 84.5, 0.87 |
 | Dump and hold-off, ns, and generator current at 2 MHz, uA (phase_block) | 194.6, 107.9, 1.26 | 249.1, 140.6, 1.02 | 147.3, 80.4, 1.98 |
-| Decision counts at 10 nA, reference, +4 %, -4 % (decide) | , ,  | 85, 88, 85 | , ,  |
-| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | , ,  | 83, 87, 83 | , ,  |
+| Decision counts at 10 nA, reference, +4 %, -4 % (decide) | 97, 100, 96 | 85, 88, 85 | 109, 115, 109 |
+| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | 95, 99, 94 | 83, 87, 83 | 108, 112, 108 |
 
 The project's own rows above hold block budgets and bench checks. The rates follow the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell (about 18 fF on `cp`, most of it metal4 over the bottom plate counted again by the extraction, see doc/design_notes.rst). The gain is reported and not bound. The decision windows are 500 `clk` periods, at 100 kHz for 10 nA and 10 MHz for 1 uA, and the -4 % step is taken from the +4 % level.
 
@@ -157,15 +157,15 @@ Each run of a bench is one ngspice thread, and the decision bench runs its two h
 | Bench | Runs | Thread minutes, drawn core | Longest run, minutes |
 |---|---|---|---|
 | linearity | 3 corners and 20 mismatch samples | 230.8 | 11.6 |
-| decide | 3 corners, two halves each | about 190 | about 77 |
+| decide | 3 corners, two halves each | 216.5 | 81.6 |
 | supply | 3 corners, each also with two reference steps | 44.6 | 5.8 |
 | range | 3 corners at 70 C | 42.4 | 15.5 |
 | function | 3 corners | 24.5 | 9.5 |
 | phase_block, comp_block | 3 corners and 20 samples each | 14.3 | 0.6 |
 | startup, dump_block, ota, ota_block | 3 corners each | 13.4 | 3.8 |
-| Sum | | about 560 | |
+| Sum | | 586.5 | |
 
-This misses the bound of 120 thread minutes by far. A rehearsal run with lenif_ota still on its schematic took 250.7 thread minutes on this machine, with helper jobs running beside it, so the bench cuts below halved the cost of every whole-circuit run, and the drawn OTA's extraction then doubled it again. A whole `.ci/run` takes about 110 minutes of wall time on eight cores here, so a machine with two cores cannot finish it within CI's 120 minutes. This is the first open item of the bench set.
+This misses the bound of 120 thread minutes by far. A rehearsal run with lenif_ota still on its schematic took 250.7 thread minutes on this machine, with helper jobs running beside it, so the bench cuts below halved the cost of every whole-circuit run, and the drawn OTA's extraction then doubled it again. The whole `.ci/run` took 114.4 minutes of wall time on eight cores here, so a machine with two cores cannot finish it within CI's 120 minutes. This is the first open item of the bench set.
 
 The bench set was cut as follows, each change checked against a run at half its step or a tighter tolerance:
 - ngspice cuts its transient tolerance trtol from 7 to 1 in any deck with XSPICE devices, which doubled the timepoints of the analog blocks in the decision bench. The bench sets `xtrtol` back to 7.

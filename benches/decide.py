@@ -251,15 +251,9 @@ def simulate(settings):
         (folder / ".spiceinit").write_text(spiceinit())
         (folder / "decide.sp").write_text(deck(half, settings))
         with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(
+            code = subprocess.run(
                 ["ngspice", "-b", "decide.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                stdin=subprocess.DEVNULL, env=dict(environment, SPICE_USERINIT_DIR=str(folder)))
-            try:
-                code = process.wait()
-            finally:
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
+                stdin=subprocess.DEVNULL, env=dict(environment, SPICE_USERINIT_DIR=str(folder))).returncode
 
         text = (folder / "ngspice.log").read_text(errors="replace")
         errors = log_errors(text)

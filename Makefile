@@ -11,11 +11,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all build layout render sim test pytest signoff pending clean
+.PHONY: all build layout merged render sim test pytest signoff pending clean
 all: build
 
-build: $(NETLISTS) cosim layout
+build: $(NETLISTS) cosim layout merged
 
 include benches/cosim.mk
 
@@ -35,6 +37,18 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
 	@grep -q '^drc errors: 0$$' build/layout/$*/magic.log || { echo "$@: Magic DRC errors, see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
+
+merged: $(MERGED)
+.SECONDARY: $(EXTRACTED)
+
+# sign-off's own extraction, with one instance a finger
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/lenif.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
+
+# parallel fingers as one instance with m and mult, checked against the extraction net by net
+build/merged/%.spice: build/extracted/%.spice lenif/merge.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m lenif.merge $< $@
 
 # the PNGs in doc/ are committed, so this runs by hand after a layout changes
 render: layout

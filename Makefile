@@ -41,9 +41,10 @@ build/layout/%.gds: layout/%.tcl
 merged: $(MERGED)
 .SECONDARY: $(EXTRACTED)
 
-# sign-off's own extraction, with one instance a finger
+# sign-off's own extraction, one instance a finger, taken through the core's
+# configuration because lenif.toml names the merged netlist that comes from it
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
-	signoff extract signoff/lenif.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
+	signoff extract signoff/lenif_core.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
 
 # parallel fingers as one instance with m and mult, checked against the extraction net by net
 build/merged/%.spice: build/extracted/%.spice lenif/merge.py

@@ -42,8 +42,9 @@ merged: $(MERGED)
 .SECONDARY: $(EXTRACTED)
 
 # sign-off's own extraction, with one instance a finger
+# lenif.toml names build/merged as its extraction, so a clean build extracts through lenif_core.toml
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
-	signoff extract signoff/lenif.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
+	signoff extract signoff/lenif_core.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
 
 # parallel fingers as one instance with m and mult, checked against the extraction net by net
 build/merged/%.spice: build/extracted/%.spice lenif/merge.py

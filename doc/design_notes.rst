@@ -212,7 +212,7 @@ Drawn leaves in the whole circuit
    In side runs with both drawn leaves extracted, the function bench at tt read a rate ratio of 9.787 (196.93 kHz and 1927.4 kHz), 11.03 uA of supply current and +0.41 mV of period-averaged virtual ground error at 1 uA, against 9.789, 11.01 uA and +0.02 mV on the schematic. The comparator block bench read 89.2 ns of release delay at tt against 87.3 ns. The ota bench read phase margins with Cp on and off of 70.1 and 59.6 degrees at tt, 71.8 and 60.2 at ss_cold, and 68.9 and 58.7 at ff_hot. The dump block bench read packet changes of -0.043% and +0.021% at tt and ff_hot, against +0.003% and +0.070% on the schematic.
 
 OTA floor plan
-   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 34-finger diffusion of sixteen two-finger units in the order ``dx fy dy fx fx dy fy dx``, twice, so that each device's four units share the row's centre and both halves of the split pair share it too. Its two end fingers are tied to ``tail`` as dummies. The tail is four rows of 24 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``fy``, ``dy`` and ``fx``, from the bottom, at 1.4 um to 2.8 um spacing. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 5056 um2 (about 74 by 69 um).
+   The OTA is drawn in rows of kit devices joined through channels between the rows, with vertical metal2 stubs from each strip or gate to one metal3 bus a net. The input row is one 32-finger diffusion of sixteen two-finger units in the order ``dx fy dy fx fx dy fy dx``, twice, so that each device's four units share the row's centre and both halves of the split pair share it too. A dummy on ``vss`` on its own diffusion stands at each end. The tail is four rows of 24 fingers, which LVS merges into the schematic's single device. The cross mirrors are eight two-finger units on a 3.16 um pitch with a dummy on its own diffusion at each end, so that their stubs fall between the input row's drain stubs in the channel that carries ``dx``, ``fy``, ``dy`` and ``fx``, from the bottom, at 1.4 um to 2.8 um spacing. The boost copies, switches, fold clamps and pfet cascodes sit beside the mirrors, and the nfet cascodes and output mirror beside the input row. The leaf is 5056 um2 (about 74 by 69 um).
 
 Gate via read as a finger index
    The first script passed the mirror units' gate via position to a procedure that read a number as a finger index, so each unit's gate bridge ran 26 um along the pad row. Magic's DRC found it as metal1 and metal2 spacing errors. The via position is now passed as a coordinate.
@@ -293,3 +293,6 @@ Tail stubs beside the input row's tail stubs
 
 Precharge by .ic stalls the block bench
    The ``.ic`` that precharged Cp to 0.15 V stalled the ota block bench's transient at its first time point (1.25 ps), on the schematic at ss_cold with the new sizes and on the earlier extraction at tt. Without the ``.ic`` both ran. Gear integration, cshunt 1e-18, xmu 0.49, gmin 1e-13, the default abstol, chgtol 1e-16, a maximum step of 0.1 ns, noopiter, a reset before the transient and pivrel 1e-2 each stopped at the same point. Cp is now precharged from 0.15 V through 1 GOhm, and the charge returned is taken from Cp's voltage at 99 ns. A first path of 100 GOhm let the dump switch's leakage move Cp's start, which deepened the dip and read 0.806 instead of 0.836 at tt on the extraction while the formula still assumed 0.15 V. With the 1 GOhm path the bench reads Gm of 99.79, 87.32 and 117.41 uS, gain of 80.40, 80.41 and 82.22 dB and a gm_eff_ratio of 0.899, 0.763 and 1.114 at tt, ss_cold and ff_hot on the schematic, and 99.80, 82.57 and 122.80 uS, 80.39, 80.49 and 82.07 dB and 0.836, 0.718 and 1.034 on the extraction. The schematic at tt read 0.900 with the ``.ic``.
+
+End dummies of the OTA's input row
+   The input row's end dummies shared the ``tail`` diffusion, with gate, drain and source on ``tail``. Magic gives the second terminal of such a device the whole net's diffusion, so in ``build/extracted/lenif_ota.spice`` (``make build``, which runs ``signoff extract signoff/lenif_core.toml lenif_ota``) the dummy X48 carried as = 82.94 um2 and ps = 610.86 um, the whole of ``tail`` counted again. The dummies now stand on diffusions of their own, 0.27 um (diff/tap.3) beyond each end of a 32-finger input row, with every pin on ``vss`` under metal1 joined to the tap columns. The junction on ``tail`` went from 161.53 um2 and 1190.85 um to 77.14 um2 and 569.70 um, which is what is drawn, and the wiring from ``tail`` to ``vss`` from 22.56 fF to 22.51 fF. The dummies' own second terminal now carries the ``vss`` net's 44.20 um2, where the junction has no bias. With ``signoff sim signoff/lenif.toml BENCH --corner CORNER`` on the merged extraction, the dump block bench reads packet changes of +0.074%, -0.057% and +0.079% at tt, ss_cold and ff_hot, against +0.052%, -0.084% and +0.075% before. The ota bench reads phase margins with Cp on and off of 71.1 and 61.1 degrees at tt, 73.0 and 61.9 at ss_cold, and 69.7 and 60.1 at ff_hot, against 71.1 and 61.0, 73.0 and 61.8, and 69.7 and 60.0 before. The ota block bench reads a gm_eff_ratio of 0.883 at tt and 1.099 at ff_hot and stalls at ss_cold with a timestep too small at ``vbn`` at 23 ps. Before, it read 0.867 at tt and 0.737 at ss_cold and stalled at ff_hot at 102 ns at ``vneg``. With abstol 1e-12 a copy of the deck runs at all three corners (0.889, 0.744 and 1.108), but the deck is left as it is.

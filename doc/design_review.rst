@@ -148,7 +148,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R23
      - A dummy whose gate, drain and source are not one net stays in the sign-off LVS as an extra device
      - Serious
-     - Every dummy has its pins on one net: the OTA's input-row dummies on ``tail``, its mirror-row dummies on ``vdd``, the comparator pair's on ``vss`` on diffusions of their own. The packet leaf's cancelling devices are real devices with their gate on the opposite phase and stay in LVS
+     - Every dummy has its pins on one net: the OTA's input-row dummies and the comparator pair's on ``vss`` on diffusions of their own, the OTA's mirror-row dummies on ``vdd``. The packet leaf's cancelling devices are real devices with their gate on the opposite phase and stay in LVS
      - LVS of every drawn leaf in ``signoff run signoff/lenif_core.toml``
      - Met: every drawn leaf matches
    * - R24

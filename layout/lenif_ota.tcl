@@ -180,35 +180,31 @@ set stubs {}
 set mirror_y 19.6
 set bias_y 29.2
 
-# input row: one 34-finger diffusion, sources on tail, a tail-tied dummy finger at each end
+# input row: one 32-finger diffusion, sources on tail
 # Metal1 covers a fifth of each strip at its via's end, because full strips put about
 # 7 fF from each drain net onto the tail strips beside it.
-device input nfet_01v8 10 0.5 34 0 0 M A viasrc +20 viadrn -20 topc 0
+device input nfet_01v8 10 0.5 32 0 0 M A viasrc -20 viadrn +20 topc 0
 set drains {dx fy dy fx fx dy fy dx dx fy dy fx fx dy fy dx}
 set gates {iin iin vref vref vref vref iin iin iin iin vref vref vref vref iin iin}
-foreach k {0 34} {
-    strap input $k tail down
-}
-for {set k 1} {$k <= 33} {incr k 2} {
+for {set k 0} {$k <= 32} {incr k 2} {
     strap input $k tail down
 }
 for {set unit 0} {$unit < 16} {incr unit} {
-    set k [expr {2 * $unit + 2}]
+    set k [expr {2 * $unit + 1}]
     strap input $k [lindex $drains $unit] up
     gate input [list [expr {$k - 1}] $k] [lindex $gates $unit] down [strip_x input $k]
 }
 
-# dummy fingers: gate pad joined to the outer strip on metal1
+# end dummies on diffusions of their own, tied to vss
+# A dummy on the tail diffusion is extracted with the whole tail net's junction area once more.
+# Each sits one diffusion spacing (0.27 um) beyond the row, under metal1 joined to the tap column.
 lassign [pad_edges input] inner outer
-foreach {strip finger side} {0 0 1 34 33 -1} {
-    set sx [strip_x input $strip]
-    set fx [finger_x input $finger]
-    set x1 [expr {min($sx - 0.115 * $side, $fx + 0.23 * $side)}]
-    set x2 [expr {max($sx - 0.115 * $side, $fx + 0.23 * $side)}]
-    paint_rect m1 $x1 -$outer $x2 -$inner
-    rect [expr {$sx - 0.085}] -4.85 [expr {$sx + 0.085}] -3.5
-    sky130::mcon_draw
-    paint_rect m1 [expr {$sx - 0.115}] -$outer [expr {$sx + 0.115}] -3.45
+foreach side {-1 1} name {dummy_left dummy_right} {
+    set x [expr {$side * ([strip_x input 32] + 0.145 + 0.27 + 0.145 + 0.395)}]
+    device $name nfet_01v8 10 0.5 1 $x 0 M A topc 0
+    set x1 [expr {min($x - 0.51 * $side, 14.85 * $side)}]
+    set x2 [expr {max($x - 0.51 * $side, 14.85 * $side)}]
+    paint_rect m1 $x1 -$outer $x2 4.9
 }
 
 # tail in four rows of 24 fingers, facing in pairs across the vss and vbn channels

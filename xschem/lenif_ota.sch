@@ -161,15 +161,15 @@ C {lab_pin.sym} 2580 -200 0 0 {name=l113 lab=fy}
 C {lab_pin.sym} 2620 -170 0 0 {name=l114 lab=fy}
 C {lab_pin.sym} 2620 -200 0 0 {name=l115 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mdummy_left W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l116 lab=tail}
-C {lab_pin.sym} -20 800 0 0 {name=l117 lab=tail}
-C {lab_pin.sym} 20 830 0 0 {name=l118 lab=tail}
+C {lab_pin.sym} 20 770 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} -20 800 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 20 830 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l119 lab=vss}
-T {input row end dummies, one 10 um finger each, on the tail diffusion they share} 60 780 0 0 0.2 0.2 {}
+T {input row end dummies, one 10 um finger each, on diffusions of their own, tied to vss} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mdummy_right W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l120 lab=tail}
-C {lab_pin.sym} 580 800 0 0 {name=l121 lab=tail}
-C {lab_pin.sym} 620 830 0 0 {name=l122 lab=tail}
+C {lab_pin.sym} 620 770 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 580 800 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 620 830 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l123 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mdummy_mirror_left W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l124 lab=vdd}

@@ -52,7 +52,7 @@ The integrator, the packet capacitor with its switches and the comparator input 
 
 | Leaf | Size | Matching |
 |---|---|---|
-| lenif_ota | 74 um x 69 um | The four input devices in one row of sixteen two-finger units in common-centroid order, with a dummy on `tail` at each end. The 1:3 cross mirrors in one row of eight two-finger units, each ratio's centroid at the row centre, with end dummies on `vdd`. The tail in four rows under the pair |
+| lenif_ota | 74 um x 69 um | The four input devices in one row of sixteen two-finger units in common-centroid order, with a dummy on `vss` on its own diffusion at each end. The 1:3 cross mirrors in one row of eight two-finger units, each ratio's centroid at the row centre, with end dummies on `vdd`. The tail in four rows under the pair |
 | lenif_cint | 127 um x 51 um | Cint as eight 22.4 um units in a 2 x 4 array, top plates on `iin` and bottom plates on `vint`, with the 21 um load beside them |
 | lenif_packet | 24 um x 34 um | Cp with its bottom plate on `vss` above the switches, each switch with its cancelling device beside it, the T-switch's two dump fingers sharing the `middle` diffusion, phase lines routed away from `iin` |
 | lenif_comp_pair | 6.5 um x 7.1 um | ABBA on one diffusion, with a dummy on `vss` on its own diffusion at each end |

@@ -104,9 +104,10 @@ echo "pm_on_deg = $&pm_on_deg"
 alter lhold = 1e3
 
 * At reltol 1e-5 the transient stalls at ss_cold with a timestep too small at vbn
-* or at the held output, so it runs at 1e-4. With the OTA's end dummies it also
-* stalled at tt at the dump's falling edge, which abstol 1e-13 clears.
-option reltol=1e-4 abstol=1e-13
+* or at the held output, so it runs at 1e-4. The drawn OTA also stalled it at tt at
+* the dump's falling edge, and its merged extraction at ff_hot or ss_cold, which
+* abstol 1e-12 clears at every corner.
+option reltol=1e-4 abstol=1e-12
 tran 1n 600n 0 0.5n
 let err = v(iin) - v(vref)
 let dip = 999

@@ -15,7 +15,7 @@ wrdata linearity_1u.txt iset pulse fire iin vref vdd
 alterparam level=100n
 alterparam lock=100n
 reset
-tran 10n 92u 0 20n
+tran 10n 92u 0 100n
 let fire = v(xdut.fire)
 wrdata linearity_100n.txt iset pulse fire iin vref vdd
 

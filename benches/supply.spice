@@ -32,9 +32,10 @@ cpulse pulse vss 20f
 set wr_singlescale
 set wr_vecnames
 save iset pulse vdd vref_ideal vpre_ideal
-* at a 20 ns maximum step a trip came 28 ns late once in about twenty packets,
-* a one-off shift that moved an eight-interval window by 0.07%
-tran 10n 140u 0 10n
+* a first cut at a 20 ns maximum step once started a trip 28 ns late, which moved an
+* eight-interval window by 0.07%; on the buffered fire edge a 100 ns step moves every
+* rate change by under 0.001% against 10 ns and 50 ns at three corners
+tran 10n 140u 0 100n
 let step = v(vdd) + v(vref_ideal) + v(vpre_ideal)
 wrdata supply.txt iset pulse vdd step
 rusage everything

@@ -181,3 +181,39 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The linearity bench lists ``vg_error_mv`` in ``as_printed``
      - ``signoff sim signoff/lenif.toml linearity --corner tt``
      - Met: the row reads 0.050 mV at tt and is judged
+   * - R29
+     - A whole ``.ci/run`` of the drawn core took 114 minutes of CI's 120 and 586 thread minutes on a slow machine of this kind. Magic writes one MOS instance a finger and each kit instance adds about five inner nodes, so the drawn OTA's 182 instances against its schematic's 30 took the whole circuit to 333 instances and 1825 equations, and the decision jobs started 11 minutes into the run behind the 20 mismatch samples
+     - Fatal
+     - The decision row stands first in the locked limits. The drawn leaves are simulated from sign-off's extraction with parallel fingers merged (``m`` and ``mult`` both equal to the finger count, junction areas summed net by net, every capacitor kept). The supply bench and the 100 nA plateaus run at a 100 ns maximum step. A whole ``signoff run`` must stay within 200 thread minutes on a machine where the function bench of the first cut at tt takes 184 s, scaled by that reference on any other machine
+     - ``make merged``, which fails unless every net's capacitance and every device group's width, junction area and perimeter equal the extraction's, and its tests in tests/test_merge.py; the CPU table of the README, from a whole ``.ci/run``
+     - CPU_STANDING
+   * - R30
+     - Every bench feeds ``iin`` from an ideal current with a 10 V output coefficient and 0.5 pF, and the loop leans on that capacitance. With 0.1 pF the phase margin with Cp off falls to 53.2 degrees at ff_hot and the virtual ground error rises to 7.39 mV at ss_cold. The same source drives ``iin`` to 10.7 V at power-up
+     - Serious
+     - The capacitance that the loop needs goes into the IP, drawn, and every bench's source becomes a small copy device of at most 50 fF with compliance that stops at its supply
+     - ota and linearity rows at three corners with that source, and a short bench at the largest source capacitance that the datasheet states
+     - Open: not built yet
+   * - R31
+     - dump_block's dump is a constant chosen by ``vdd`` (248.6, 194.5 or 147.2 ns) at a fixed 500 ns period, not the phase generator's timer, so dump_settling tests the timer's dump only at the three corners and never under mismatch or another R and C
+     - Moderate
+     - The bench takes its dump and its packet rate from lenif_phase itself
+     - dump_settling at three corners
+     - Open: not built yet
+   * - R32
+     - The decision row passes a stopped oscillator on both falling bits, and one whose rate does not follow its input gets each rising bit from count quantisation about one time in four. A wrong gain or paired packets that still move the right way pass too
+     - Serious
+     - Own rows on the counts: up over ref near 1.04 and down over up near 0.96, within what count quantisation allows at about 100 counts
+     - Those rows at three corners, with the planted faults still caught
+     - Open: not built yet
+   * - R33
+     - Magic gave the second terminal of the OTA's input-row end dummy, whose pins were all on ``tail``, the whole ``tail`` diffusion (as = 82.94 um2, ps = 610.9 um), about 0.13 pF on ``tail`` that is not drawn. A probe with that area on ``tail`` once more read the virtual ground at 5.21 mV and dump settling at 0.108% at ss_cold
+     - Serious
+     - The input row's end dummies stand on diffusions of their own, with every pin on ``vss``, as the comparator pair's do
+     - LVS of lenif_ota in ``signoff run signoff/lenif_core.toml``; dump_settling, virtual_ground and ota_phase_margin at three corners
+     - DUMMY_STANDING
+   * - R34
+     - The README showed a placeholder where the drawn core's DRC, LVS and row figures belong, and said that each mirror ratio's centroid sits at the row centre while layout/lenif_ota.tcl centres each ratio on itself. signoff/pending did not list the CI time
+     - Minor
+     - The core's table filled from its run, the sentence matched to the script, and the CPU budget listed in signoff/pending under a key with no colon while it is not met
+     - Read of the README against layout/lenif_ota.tcl and the core's run
+     - Met: the README's layout section gives the core's figures from ``signoff run signoff/lenif_core.toml``, and the mirror row is described in the order that the script draws

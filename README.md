@@ -52,7 +52,7 @@ The integrator, the packet capacitor with its switches and the comparator input 
 
 | Leaf | Size | Matching |
 |---|---|---|
-| lenif_ota | 74 um x 69 um | The four input devices in one row of sixteen two-finger units in common-centroid order, with a dummy on `vss` on its own diffusion at each end. The 1:3 cross mirrors in one row of eight two-finger units, each ratio's centroid at the row centre, with end dummies on `vdd`. The tail in four rows under the pair |
+| lenif_ota | 74 um x 69 um | The four input devices in one row of sixteen two-finger units in common-centroid order, with a dummy on `vss` on its own diffusion at each end. The 1:3 cross mirrors in one row of eight two-finger units in the order `fx fy fx dx dy fy fy fx`, each diode sharing its centroid with its three outputs, half a unit either side of the row centre, with end dummies on `vdd`. The tail in four rows under the pair |
 | lenif_cint | 127 um x 51 um | Cint as eight 22.4 um units in a 2 x 4 array, top plates on `iin` and bottom plates on `vint`, with the 21 um load beside them |
 | lenif_packet | 24 um x 34 um | Cp with its bottom plate on `vss` above the switches, each switch with its cancelling device beside it, the T-switch's two dump fingers sharing the `middle` diffusion, phase lines routed away from `iin` |
 | lenif_comp_pair | 6.5 um x 7.1 um | ABBA on one diffusion, with a dummy on `vss` on its own diffusion at each end |
@@ -75,7 +75,7 @@ The leaves are placed as below. The OTA sits beside Cint's `iin` bus, the packet
   +---------------+   lenif_phase, lenif_bias
 ```
 
-Capacitance-only extraction (`parasitics = "c"`) of the four leaves stands for the wiring inside them, so their schematics carry no wire loads. The loads between leaves stay in spice/, estimated at about 0.1 fF/um of route from the floor plan. The `iin` route from the OTA's input to Cint's bus and on to the packet cell is about 80 um, and the `vint` route from the OTA's output along Cint's bus to the comparator pair about 150 um, against 35 fF and 45 fF of estimated load. These estimates are kept, because capacitance on `iin` and `vint` adds to the margins of the loop and the bench's 0.5 pF source dominates `iin`. The other estimates (20 fF on `vbn` and `vbp`, 15 fF on each phase line, 10 fF on each comparator node) also cover routes of the drawn sizes.
+Capacitance-only extraction (`parasitics = "c"`) of the four leaves stands for the wiring inside them, so their schematics carry no wire loads. Magic writes one transistor a finger, and each instance of the kit's MOS models adds about five inner nodes, so the drawn OTA's 182 fingers would more than double the cost of every whole-circuit run. The leaves are therefore simulated from sign-off's own extraction (`signoff extract`, taken through signoff/lenif_core.toml) with each set of parallel fingers merged into one instance by lenif/merge.py, with `m` and `mult` both equal to the finger count so that the kit's mismatch term, which scales as 1 / sqrt(l w mult), keeps its spread. Junction areas and perimeters are summed net by net, and every wiring capacitor is kept. `make merged` writes build/merged/CELL.spice, which signoff/lenif.toml names as each drawn leaf's `extracted` netlist, and fails unless the merged netlist has the same capacitance on every net and the same total width, junction area and perimeter in every device group as the extraction. The OTA goes from 182 instances to 29 and the comparator pair from 6 to 3. The loads between leaves stay in spice/, estimated at about 0.1 fF/um of route from the floor plan. The `iin` route from the OTA's input to Cint's bus and on to the packet cell is about 80 um, and the `vint` route from the OTA's output along Cint's bus to the comparator pair about 150 um, against 35 fF and 45 fF of estimated load. These estimates are kept, because capacitance on `iin` and `vint` adds to the margins of the loop and the bench's 0.5 pF source dominates `iin`. The other estimates (20 fF on `vbn` and `vbp`, 15 fF on each phase line, 10 fF on each comparator node) also cover routes of the drawn sizes.
 
 The drawn core is signed off in its own configuration of kind analog, signoff/lenif_core.toml, with DRC, LVS and one row on each leaf from a short deck at tt and the two extreme corners:
 

@@ -299,3 +299,12 @@ End dummies of the OTA's input row
 
 Block bench stall on the merged extraction
    With the OTA simulated from its merged extraction, the ota block bench's transient stopped with a timestep too small at ff_hot (at ``vneg`` at 102 ns), and once the input row's end dummies stood on their own diffusions, at ss_cold (at ``vbn`` at 23 ps). abstol 1e-12 instead of 1e-13 runs all three corners on the merged extraction and reads a gm_eff_ratio of 0.883, 0.749 and 1.099 at tt, ss_cold and ff_hot (``signoff sim signoff/lenif.toml ota_block --corner CORNER``), where abstol 1e-13 read 0.883 at tt and 1.099 at ff_hot.
+
+CPU time
+--------
+
+Tolerances that move the rates
+   Side runs of the function bench at tt on the merged extraction (``signoff sim signoff/lenif.toml function --corner tt`` in copies whose ``[spice]`` options differed) read 193.19 kHz and 1896.5 kHz at reltol 1e-5 and the same to five digits at 1e-6, which took 1.9 times as long. At reltol 3e-5 the rates fell by 0.27% and 0.16% and the interval ratio at 100 nA fell to 99.4%, and at 1e-4 the 1 uA plateau locked only after 10.6 us. trtol 20 moved the 1 uA rate by -0.08% and saved nothing, and trtol 70 saved 12% of the time but moved the rates by -0.19% and -0.21% and locked the 1 uA plateau after 6.9 us. The rate benches therefore stay at reltol 1e-5 and the usual trtol, and the timepoints of a packet are set by the edges of the phase generator and comparator, about 650 at tt, not by the truncation error.
+
+Fixed steps between packets
+   The supply bench ran at a 10 ns maximum step for 140 us, and the 100 nA plateaus of the linearity and range benches at 20 ns for 92 us, so a third to a fifth of their timepoints fell between packets. At 100 ns the supply bench's rate changes moved by at most 0.0008 points at tt, ss_cold and ff_hot against 10 ns, and by at most 0.0006 points at tt against 50 ns. The 100 nA rate of the linearity bench at tt read 193.234 kHz against 193.235 kHz at 20 ns and 193.234 kHz at 50 ns, with 11923 timepoints in that plateau against 14857.

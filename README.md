@@ -75,45 +75,56 @@ The leaves are placed as below. The OTA sits beside Cint's `iin` bus, the packet
   +---------------+   lenif_phase, lenif_bias
 ```
 
-Capacitance-only extraction (`parasitics = "c"`) of the four leaves stands for the wiring inside them, so their schematics carry no wire loads. Magic writes one transistor a finger, and each instance of the kit's MOS models adds about five inner nodes, so the drawn OTA's 182 fingers would more than double the cost of every whole-circuit run. The leaves are therefore simulated from sign-off's own extraction (`signoff extract`, taken through signoff/lenif_core.toml) with each set of parallel fingers merged into one instance by lenif/merge.py, with `m` and `mult` both equal to the finger count so that the kit's mismatch term, which scales as 1 / sqrt(l w mult), keeps its spread. Junction areas and perimeters are summed net by net, and every wiring capacitor is kept. `make merged` writes build/merged/CELL.spice, which signoff/lenif.toml names as each drawn leaf's `extracted` netlist, and fails unless the merged netlist has the same capacitance on every net and the same total width, junction area and perimeter in every device group as the extraction. The OTA goes from 182 instances to 29 and the comparator pair from 6 to 3. The loads between leaves stay in spice/, estimated at about 0.1 fF/um of route from the floor plan. The `iin` route from the OTA's input to Cint's bus and on to the packet cell is about 80 um, and the `vint` route from the OTA's output along Cint's bus to the comparator pair about 150 um, against 35 fF and 45 fF of estimated load. These estimates are kept, because capacitance on `iin` and `vint` adds to the margins of the loop and the bench's 0.5 pF source dominates `iin`. The other estimates (20 fF on `vbn` and `vbp`, 15 fF on each phase line, 10 fF on each comparator node) also cover routes of the drawn sizes.
+Capacitance-only extraction (`parasitics = "c"`) of the four leaves stands for the wiring inside them, so their schematics carry no wire loads.
 
-The drawn core is signed off in its own configuration of kind analog, signoff/lenif_core.toml, with DRC, LVS and one row on each leaf from a short deck at tt and the two extreme corners:
+Magic writes one transistor a finger, and each instance of the kit's MOS models adds about five inner nodes, so the drawn OTA's 182 fingers would more than double the cost of every whole-circuit run. The leaves are therefore simulated from sign-off's own extraction (`signoff extract`, taken through signoff/lenif_core.toml) with each set of parallel fingers merged into one instance by lenif/merge.py, with `m` and `mult` both equal to the finger count so that the kit's mismatch term, which scales as 1 / sqrt(l w mult), keeps its spread. Junction areas and perimeters are summed net by net, and every wiring capacitor is kept. `make merged` writes build/merged/CELL.spice, which signoff/lenif.toml names as each drawn leaf's `extracted` netlist, and fails unless the merged netlist has the same capacitance on every net and the same total width, junction area and perimeter in every device group as the extraction. The OTA goes from 182 instances to 29 and the comparator pair from 6 to 3.
 
-CORE_TABLE
+The loads between leaves stay in spice/, estimated at about 0.1 fF/um of route from the floor plan. The `iin` route from the OTA's input to Cint's bus and on to the packet cell is about 80 um, and the `vint` route from the OTA's output along Cint's bus to the comparator pair about 150 um, against 35 fF and 45 fF of estimated load. These estimates are kept, because capacitance on `iin` and `vint` adds to the margins of the loop and the bench's 0.5 pF source dominates `iin`. The other estimates (20 fF on `vbn` and `vbp`, 15 fF on each phase line, 10 fF on each comparator node) also cover routes of the drawn sizes.
+
+The drawn core is signed off in its own configuration of kind analog, signoff/lenif_core.toml, with DRC, LVS and one row on each leaf from a short deck at tt and the two extreme corners. Its run in the `.ci/run` named under Results ended SIGNOFF PASS, with DRC at zero in Magic's full rules and in the kit's KLayout deck and LVS matched for every leaf:
+
+| Leaf | Area, um2 | Wiring, fF | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| lenif_ota | 5055.6 | 457.8 | ota_gm_drawn, uS | at least 78 | 99.80 | 82.57 | 122.80 |
+| lenif_cint | 6451.6 | 500.1 | cint_ratio | 0.97 to 1.06 | 1.0456 | 1.0405 | 1.0516 |
+| lenif_packet | 812.7 | 24.2 | packet_ratio | 0.98 to 1.04 | 1.0131 | 1.0171 | 1.0091 |
+| lenif_comp_pair | 46.1 | 6.8 | comp_pair_offset, mV | at most 0.5 | 0.000 | 0.000 | 0.000 |
+
+The wiring figure is the extraction's total capacitance besides the devices. The pair's offset is a DC figure of nominal devices, which the extracted wiring cannot move, so it reads zero while the fingers are drawn alike.
 
 Its planted fault tests/faults/cint_unit_open.patch stops the bottom-plate wiring of Cint one column short, and LVS catches it.
 
 ## Results
 
-Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from one `signoff run signoff/lenif.toml` in a clean clone of this commit (`.ci/run`), and the bench figures from the same run's logs. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
+Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from the `signoff run signoff/lenif.toml` of one `.ci/run` in a clean clone of commit eb72903 with an empty HOME, and the bench figures from the same run's logs. Later commits change only documents, signoff/pending and the benches' `minutes`. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical | rate ratio 9.5 to 10.5 | 9.817 |  |  | met |
-| function | rate ratio 9.5 to 10.5 | 9.817 | 9.812 | 9.832 | met |
-| linearity | at most 2 % | 1.214 % | 1.214 % | 1.121 % | met |
-| linearity_mismatch | at most 2 % over 20 samples at tt | 0.480 % to 1.597 % | | | met |
-| virtual_ground | at most 5 mV | 1.63 mV | 4.92 mV | 0.76 mV | met |
-| supply_step | at most 0.3 % | 0.185 % | 0.288 % | 0.174 % | met |
 | decision | at least 4 correct bits | 4 | 4 | 4 | met |
-| supply_current | at most 12 uA at tt | 11.25 uA |  |  | met |
-| ota_phase_margin | at least 55 degrees, Cp on and off | 71.1, 61.0 | 73.0, 61.8 | 69.7, 60.0 | met |
-| bias_startup | at most 20 us | 3.66 us | 6.54 us | 0.00 us | met |
-| linearity_stretch (stretch) | at most 0.5 % | 1.214 % | 1.214 % | 1.121 % | missed |
-| range_300p (stretch), at 70 C | at most 2 % | 0.160 % | 0.183 % | 0.130 % | met |
-| gain (reported) |  | 1.919 kHz/nA | 1.695 kHz/nA | 2.187 kHz/nA |  |
+| function_typical | rate ratio 9.5 to 10.5 | 9.817 |  |  | met |
+| function | rate ratio 9.5 to 10.5 | 9.817 | 9.814 | 9.832 | met |
+| linearity | at most 2 % | 1.220 % | 1.207 % | 1.123 % | met |
+| linearity_mismatch | at most 2 % over 20 samples at tt | 0.382 % to 1.444 % | | | met |
+| virtual_ground | at most 5 mV | 1.39 mV | 4.61 mV | 0.88 mV | met |
+| supply_step | at most 0.3 % | 0.182 % | 0.289 % | 0.173 % | met |
+| supply_current | at most 12 uA at tt | 11.24 uA |  |  | met |
+| ota_phase_margin | at least 55 degrees, Cp on and off | 71.1, 61.1 | 73.0, 61.9 | 69.7, 60.1 | met |
+| bias_startup | at most 20 us | 3.71 us | 6.59 us | 0.00 us | met |
+| linearity_stretch (stretch) | at most 0.5 % | 1.220 % | 1.207 % | 1.123 % | missed |
+| range_300p (stretch), at 70 C | at most 2 % | 0.161 % | 0.187 % | 0.131 % | met |
+| gain (reported) |  | 1.920 kHz/nA | 1.695 kHz/nA | 2.188 kHz/nA |  |
 
 | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| interval_spread | at least 90 % | 99.95 % | 99.97 % | 99.88 % |
+| interval_spread | at least 90 % | 99.62 % | 99.98 % | 99.87 % |
 | fire_single_edge | 0 | 0 | 0 | 0 |
 | unpaired_trips | 0 | 0 | 0 | 0 |
-| dump_settling | at most 0.1 % | 0.048 % | 0.085 % | 0.074 % |
-| supply_known_vpre | 0.27 % to 0.33 % | 0.306 % | 0.308 % | 0.300 % |
-| supply_known_vref | -0.33 % to -0.27 % | -0.317 % | -0.317 % | -0.325 % |
+| dump_settling | at most 0.1 % | 0.074 % | 0.057 % | 0.079 % |
+| supply_known_vpre | 0.27 % to 0.33 % | 0.305 % | 0.308 % | 0.299 % |
+| supply_known_vref | -0.33 % to -0.27 % | -0.317 % | -0.318 % | -0.325 % |
 | ota_gm | at least 78 uS | 99.8 uS | 82.6 uS | 122.8 uS |
 | ota_gain | at least 60 dB | 80.4 dB | 80.5 dB | 82.1 dB |
-| ota_large_signal | 0.7 to 1.9 | 0.867 | 0.737 | 1.081 |
+| ota_large_signal | 0.7 to 1.9 | 0.883 | 0.749 | 1.099 |
 | comparator_hysteresis | 5 mV to 6 mV | 5.70 mV | 5.56 mV | 5.76 mV |
 | comparator_edge | at most 2 ns | 0.47 ns | 0.56 ns | 0.44 ns |
 | phase_gap | at least 10 ns | 18.3 ns | 23.1 ns | 14.0 ns |
@@ -123,26 +134,26 @@ Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, len
 | phase_trip_to_dump | at most 40 ns | 25.4 ns | 32.0 ns | 21.4 ns |
 | phase_vbn_kick | at most 5 mV | 1.31 mV | 0.86 mV | 3.01 mV |
 | fire_single_edge_mismatch | 0 over 20 samples | 0 to 0 | | |
-| comparator_hysteresis_mismatch | 2.5 mV to 9 mV over 20 samples | 5.37 mV to 6.01 mV | | |
-| comparator_edge_mismatch | at most 2 ns over 20 samples | 0.42 ns to 0.50 ns | | |
+| comparator_hysteresis_mismatch | 2.5 mV to 9 mV over 20 samples | 5.34 mV to 5.89 mV | | |
+| comparator_edge_mismatch | at most 2 ns over 20 samples | 0.43 ns to 0.52 ns | | |
 | phase_trip_to_dump_mismatch | at most 40 ns over 20 samples | 23.6 ns to 28.1 ns | | |
 
 | Bench figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rate at 100 nA and at 1 uA, kHz (function) | 193.19, 1896.5 | 170.67, 1674.7 | 220.01, 2163.1 |
-| Supply current at 1 uA, uA (function) | 11.25 | 8.58 | 16.00 |
-| Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity) | -175.1, 174 | -181.5, 234 | -167.6, 141 |
+| Rate at 100 nA and at 1 uA, kHz (function) | 193.24, 1897.0 | 170.71, 1675.3 | 220.03, 2163.3 |
+| Supply current at 1 uA, uA (function) | 11.24 | 8.57 | 15.99 |
+| Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity) | -175.2, 173 | -181.4, 232 | -167.7, 141 |
 | OTA quiescent current, uA (ota_block) | 7.92 | 5.96 | 11.16 |
 | Comparator release at 5 mV of overdrive, ns, and current, uA (comp_block) | 84.3, 0.81 | 85.0, 0.78 | 84.5, 0.87 |
 | Dump and hold-off, ns, and generator current at 2 MHz, uA (phase_block) | 194.6, 107.9, 1.26 | 249.1, 140.6, 1.02 | 147.3, 80.4, 1.98 |
 | Decision counts at 10 nA, reference, +4 %, -4 % (decide) | 97, 100, 96 | 85, 88, 85 | 109, 115, 109 |
-| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | 95, 99, 94 | 83, 87, 83 | 108, 112, 108 |
+| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | 95, 99, 94 | 83, 87, 84 | 108, 112, 108 |
 
 The project's own rows above hold block budgets and bench checks. The rates follow the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell (about 18 fF on `cp`, most of it metal4 over the bottom plate counted again by the extraction, see doc/design_notes.rst). The gain is reported and not bound. The decision windows are 500 `clk` periods, at 100 kHz for 10 nA and 10 MHz for 1 uA, and the -4 % step is taken from the +4 % level.
 
-The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5 % would need an OTA Gm of about 330 uS, which the supply row does not allow. The virtual ground at ss_cold and the packet change for a longer dump at ss_cold are the rows with the least room on the drawn core. They pull the OTA's fold clamps in opposite directions, and the 0.8 um clamps leave both met by under 0.1 mV and 0.02 % (doc/design_notes.rst, Layout).
+The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5 % would need an OTA Gm of about 330 uS, which the supply row does not allow. The virtual ground at ss_cold and the supply step at ss_cold are the rows with the least room, 4.61 of 5 mV and 0.289 of 0.3 %.
 
-A rehearsal run of the same benches with lenif_ota still on its schematic (inner wire loads of 10 fF and 3 fF) and the other three drawn leaves extracted read a worst linearity error of 1.391 % (ss_cold), 0.259 % to 1.398 % over the 20 mismatch samples, a virtual ground error of 3.60 mV at ss_cold, a worst supply step of 0.205 %, 11.01 uA at tt and phase margins with Cp off of 63.2, 63.7 and 62.4 degrees. The drawn OTA's wiring (22 fF to 26 fF on each fold and mirror node) takes the difference.
+The figures moved as follows against the run of the drawn core with one instance a finger, whose table this one replaces. Merging the fingers alone, in a whole `signoff run` of commit f6c1adb, moved no row at a corner by more than 0.007 points of its percentage (the 300 pA stretch row at tt, 0.160 % to 0.166 %, and dump settling at tt, 0.048 % to 0.052 %), 0.01 mV of virtual ground or 0.05 degrees of phase margin, and the rate ratio by at most 0.01 %. The mismatch samples drew again, because each merged group takes one draw of the kit's mismatch term where each finger took its own, with the same spread; the range over 20 samples went from 0.480 % to 1.597 % to 0.405 % to 1.450 %. Drawing the OTA's end dummies on diffusions of their own then took the phantom 0.13 pF off `tail`. The virtual ground at ss_cold went from 4.93 mV to 4.61 mV, dump settling at ss_cold from 0.084 % to 0.057 % and at tt from 0.052 % to 0.074 %, and the OTA's large-signal ratio at ss_cold, read now at abstol 1e-12 in its bench, from 0.737 to 0.749. The 100 ns step of the supply bench and of the 100 nA plateaus moved no figure by more than 0.001 points (doc/design_notes.rst, CPU time).
 
 The planted fault no_startup, which removes the bias start-up branch, fails bias_startup at every corner.
 
@@ -152,35 +163,43 @@ signoff/pending lists every open item with its reason.
 
 ## CPU time
 
-Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` named under Results, read from the start and end times of each run's files, with nothing else running on the eight cores. This machine is of the slower kind: the function bench of the landed first cut (125 us at tt) took 184 s here, against 78 s on the machine whose table gave 227 thread minutes.
+Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` named under Results, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 110 s on this machine and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 119.6 thread minutes here.
 
-| Bench | Runs | Thread minutes, drawn core | Longest run, minutes |
+| Bench | Runs | Thread minutes | Longest run, minutes |
 |---|---|---|---|
-| linearity | 3 corners and 20 mismatch samples | 230.8 | 11.6 |
-| decide | 3 corners, two halves each | 216.5 | 81.6 |
-| supply | 3 corners, each also with two reference steps | 44.6 | 5.8 |
-| range | 3 corners at 70 C | 42.4 | 15.5 |
-| function | 3 corners | 24.5 | 9.5 |
-| phase_block, comp_block | 3 corners and 20 samples each | 14.3 | 0.6 |
-| startup, dump_block, ota, ota_block | 3 corners each | 13.4 | 3.8 |
-| Sum | | 586.5 | |
+| linearity | 3 corners and 20 mismatch samples | 67.6 | 3.3 |
+| decide | 3 corners, two halves each | 54.0 | 20.3 |
+| range | 3 corners at 70 C | 10.6 | 3.9 |
+| phase_block, comp_block | 3 corners and 20 samples each | 10.3 | 0.5 |
+| supply | 3 corners, each also with two reference steps | 9.9 | 1.2 |
+| function | 3 corners | 5.4 | 2.0 |
+| startup, dump_block, ota, ota_block | 3 corners each | 3.4 | 1.0 |
+| Sum | | 161.3 | |
 
-This misses the bound of 120 thread minutes by far. A rehearsal run with lenif_ota still on its schematic took 250.7 thread minutes on this machine, with helper jobs running beside it, so the bench cuts below halved the cost of every whole-circuit run, and the drawn OTA's extraction then doubled it again. The whole `.ci/run` took 114.4 minutes of wall time on eight cores here, so a machine with two cores cannot finish it within CI's 120 minutes. This is the first open item of the bench set.
+The whole `signoff run signoff/lenif.toml` took 20.7 minutes of wall time and the whole `.ci/run` 21.2 minutes. The sum misses the budget by 35 %, and it is listed in signoff/pending. With eight runs at once each run is slower than alone: the function bench at tt took 108 s in this run and 87.5 s alone at commit f6c1adb, so at the reference's conditions the same benches would take about 131 thread minutes. A two-core machine of this speed would finish in about 80 minutes, and one of the slowest kind met in about 135 minutes, past CI's 120.
 
-The bench set was cut as follows, each change checked against a run at half its step or a tighter tolerance:
+Three changes were tried against the budget, each checked against a finer step or a tighter tolerance:
+1. The drawn leaves are simulated from their merged extraction (see Layout). The function bench at tt took 202 s with one instance a finger (commit 4c761c2) and 103 s merged (commit eb72903), the two run side by side. A whole `signoff run` of commit f6c1adb, with six runs at once and side runs beside it, took 143.1 thread minutes.
+2. The supply bench and the 100 nA plateaus run at a 100 ns maximum step instead of 10 ns and 20 ns, which moved no figure by more than 0.001 points. The 100 nA plateau of a linearity run fell from 14857 to 11923 timepoints, and the supply bench at tt from 327 s to 272 s for its three runs.
+3. Looser tolerances, in side runs of the function bench at tt: reltol 1e-4 took 65 s against 87.5 s but locked the 1 uA plateau only after 10.6 us, reltol 3e-5 moved the rates by -0.27 % and -0.16 %, and trtol 70 saved 12 % and moved them by -0.19 % and -0.21 %. None was kept (doc/design_notes.rst, CPU time).
+
+What remains is the cost of a packet. Each packet takes about 650 timepoints at tt in the rate benches, clustered at the comparator's trip and at each edge of the phase generator, whose 101 transistors are 57 % of the 177 instances of the merged circuit. A linearity run simulates about 70 packets and each half of the decision bench about 300. A phase generator with fewer gates and fewer edges a packet is the lever left, and it is a change to the circuit that every phase and whole-circuit row must see again.
+
+The bench set was cut earlier as follows, each change checked against a run at half its step or a tighter tolerance:
 - ngspice cuts its transient tolerance trtol from 7 to 1 in any deck with XSPICE devices, which doubled the timepoints of the analog blocks in the decision bench. The bench sets `xtrtol` back to 7.
 - The decision bench runs at reltol 1e-4, its halves one after the other, from a sine `clk` that the counter's input bridge squares, and with a 1 us maximum step at 10 nA. Against reltol 1e-5 one 10 nA window gained or lost one packet and every rise bit held (99, 103, 98 against 99, 102, 99 at tt). Against a 500 ns step the 10 nA counts were 96, 101, 96 against 97, 100, 96, and the 1 uA counts were equal.
 - Rate windows start 5 us into a plateau, where the 1 uA intervals have settled to 0.01 %, so the 1 uA plateaus run 13 us instead of 40 us. At tt the 1 uA rate moved from 1929.6 kHz (77 packets) to 1929.4 kHz.
 - The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
-- reltol stays 1e-5 for the rate benches: at 3e-5 the 1 uA rate moved by -0.08 %. Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
+- Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
 
-The cost of a rate bench is now its packets: each packet event takes about 460 timepoints and 2800 Newton iterations at 10 nA in the decision bench, whatever the step between packets. The capacitance-only extraction of lenif_ota, with its coupling between the fold and mirror nodes, about doubled the time of every whole-circuit run against the rehearsal.
+Each bench's `minutes` is three times its longest run here scaled to the slowest machine by the reference (184 s over 110 s).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make build` | Netlists every xschem leaf into build/xschem, draws every layout script into build/layout, and compiles the counter for the decision bench |
+| `make build` | Netlists every xschem leaf into build/xschem, draws every layout script into build/layout, extracts and merges the drawn leaves into build/merged, and compiles the counter for the decision bench |
+| `make merged` | Extracts the drawn leaves with `signoff extract` and merges their parallel fingers, failing on any net or device group that differs |
 | `make layout` | Draws the layouts alone, each with Magic's full DRC at zero |
 | `make render` | Renders the PNGs of the drawn leaves in doc/ from the built GDS |
 | `make sim` | Builds, then runs the function bench at tt and prints both rates and their ratio |
@@ -190,4 +209,4 @@ The cost of a rate bench is now its packets: each packet event takes about 460 t
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's own bench and flow are not built yet.
+The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's own bench and flow are not built yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).

@@ -295,7 +295,7 @@ Precharge by .ic stalls the block bench
    The ``.ic`` that precharged Cp to 0.15 V stalled the ota block bench's transient at its first time point (1.25 ps), on the schematic at ss_cold with the new sizes and on the earlier extraction at tt. Without the ``.ic`` both ran. Gear integration, cshunt 1e-18, xmu 0.49, gmin 1e-13, the default abstol, chgtol 1e-16, a maximum step of 0.1 ns, noopiter, a reset before the transient and pivrel 1e-2 each stopped at the same point. Cp is now precharged from 0.15 V through 1 GOhm, and the charge returned is taken from Cp's voltage at 99 ns. A first path of 100 GOhm let the dump switch's leakage move Cp's start, which deepened the dip and read 0.806 instead of 0.836 at tt on the extraction while the formula still assumed 0.15 V. With the 1 GOhm path the bench reads Gm of 99.79, 87.32 and 117.41 uS, gain of 80.40, 80.41 and 82.22 dB and a gm_eff_ratio of 0.899, 0.763 and 1.114 at tt, ss_cold and ff_hot on the schematic, and 99.80, 82.57 and 122.80 uS, 80.39, 80.49 and 82.07 dB and 0.836, 0.718 and 1.034 on the extraction. The schematic at tt read 0.900 with the ``.ic``.
 
 End dummies of the OTA's input row
-   The input row's end dummies shared the ``tail`` diffusion, with gate, drain and source on ``tail``. Magic gives the second terminal of such a device the whole net's diffusion, so in ``build/extracted/lenif_ota.spice`` (``make build``, which runs ``signoff extract signoff/lenif_core.toml lenif_ota``) the dummy X48 carried as = 82.94 um2 and ps = 610.86 um, the whole of ``tail`` counted again. The dummies now stand on diffusions of their own, 0.27 um (diff/tap.3) beyond each end of a 32-finger input row, with every pin on ``vss`` under metal1 joined to the tap columns. The junction on ``tail`` went from 161.53 um2 and 1190.85 um to 77.14 um2 and 569.70 um, which is what is drawn, and the wiring from ``tail`` to ``vss`` from 22.56 fF to 22.51 fF. The dummies' own second terminal now carries the ``vss`` net's 44.20 um2, where the junction has no bias. With ``signoff sim signoff/lenif.toml BENCH --corner CORNER`` on the merged extraction, the dump block bench reads packet changes of +0.074%, -0.057% and +0.079% at tt, ss_cold and ff_hot, against +0.052%, -0.084% and +0.075% before. The ota bench reads phase margins with Cp on and off of 71.1 and 61.1 degrees at tt, 73.0 and 61.9 at ss_cold, and 69.7 and 60.1 at ff_hot, against 71.1 and 61.0, 73.0 and 61.8, and 69.7 and 60.0 before. The ota block bench reads a gm_eff_ratio of 0.883 at tt and 1.099 at ff_hot and stalls at ss_cold with a timestep too small at ``vbn`` at 23 ps. Before, it read 0.867 at tt and 0.737 at ss_cold and stalled at ff_hot at 102 ns at ``vneg``. With abstol 1e-12 a copy of the deck runs at all three corners (0.889, 0.744 and 1.108), but the deck is left as it is.
+   The input row's end dummies shared the ``tail`` diffusion, with gate, drain and source on ``tail``. Magic gives the second terminal of such a device the whole net's diffusion, so in ``build/extracted/lenif_ota.spice`` (``make build``, which runs ``signoff extract signoff/lenif_core.toml lenif_ota``) the dummy X48 carried as = 82.94 um2 and ps = 610.86 um, the whole of ``tail`` counted again. The dummies now stand on diffusions of their own, 0.27 um (diff/tap.3) beyond each end of a 32-finger input row, with every pin on ``vss`` under metal1 joined to the tap columns. The junction on ``tail`` went from 161.53 um2 and 1190.85 um to 77.14 um2 and 569.70 um, which is what is drawn, and the wiring from ``tail`` to ``vss`` from 22.56 fF to 22.51 fF. The dummies' own second terminal now carries the ``vss`` net's 44.20 um2, where the junction has no bias. With ``signoff sim signoff/lenif.toml BENCH --corner CORNER`` on the merged extraction, the dump block bench reads packet changes of +0.074%, -0.057% and +0.079% at tt, ss_cold and ff_hot, against +0.052%, -0.084% and +0.075% before. The ota bench reads phase margins with Cp on and off of 71.1 and 61.1 degrees at tt, 73.0 and 61.9 at ss_cold, and 69.7 and 60.1 at ff_hot, against 71.1 and 61.0, 73.0 and 61.8, and 69.7 and 60.0 before. The ota block bench reads a gm_eff_ratio of 0.883 at tt and 1.099 at ff_hot and stalls at ss_cold with a timestep too small at ``vbn`` at 23 ps. Before, it read 0.867 at tt and 0.737 at ss_cold and stalled at ff_hot at 102 ns at ``vneg``. The next note gives the tolerance that now runs it at every corner.
 
 Block bench stall on the merged extraction
    With the OTA simulated from its merged extraction, the ota block bench's transient stopped with a timestep too small at ff_hot (at ``vneg`` at 102 ns), and once the input row's end dummies stood on their own diffusions, at ss_cold (at ``vbn`` at 23 ps). abstol 1e-12 instead of 1e-13 runs all three corners on the merged extraction and reads a gm_eff_ratio of 0.883, 0.749 and 1.099 at tt, ss_cold and ff_hot (``signoff sim signoff/lenif.toml ota_block --corner CORNER``), where abstol 1e-13 read 0.883 at tt and 1.099 at ff_hot.

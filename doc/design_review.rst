@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Fatal
      - The decision row stands first in the locked limits. The drawn leaves are simulated from sign-off's extraction with parallel fingers merged (``m`` and ``mult`` both equal to the finger count, junction areas summed net by net, every capacitor kept). The supply bench and the 100 nA plateaus run at a 100 ns maximum step. A whole ``signoff run`` must stay within 200 thread minutes on a machine where the function bench of the first cut at tt takes 184 s, scaled by that reference on any other machine
      - ``make merged``, which fails unless every net's capacitance and every device group's width, junction area and perimeter equal the extraction's, and its tests in tests/test_merge.py; the CPU table of the README, from a whole ``.ci/run``
-     - Not met: 161.3 thread minutes in the run named in the README's CPU time against 119.6 on that machine, with eight runs at once. The decision row runs first, and the merged leaves and the longer steps are in. signoff/pending lists it as cpu_budget
+     - Not met: 126.7 thread minutes in the run named in the README's CPU time against 114.5 on that machine, with eight runs at once, and 161.3 in an earlier run of the same circuit. The decision row runs first, and the merged leaves and the longer steps are in. signoff/pending lists it as cpu_budget
    * - R30
      - Every bench feeds ``iin`` from an ideal current with a 10 V output coefficient and 0.5 pF, and the loop leans on that capacitance. With 0.1 pF the phase margin with Cp off falls to 53.2 degrees at ff_hot and the virtual ground error rises to 7.39 mV at ss_cold. The same source drives ``iin`` to 10.7 V at power-up
      - Serious

@@ -96,7 +96,7 @@ Its planted fault tests/faults/cint_unit_open.patch stops the bottom-plate wirin
 
 ## Results
 
-Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from the `signoff run signoff/lenif.toml` of one `.ci/run` in a clean clone of commit eb72903 with an empty HOME, and the bench figures from the same run's logs. Later commits change only documents, signoff/pending and the benches' `minutes`. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
+Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from the `signoff run signoff/lenif.toml` of one `.ci/run` in a clean clone of commit eb72903 with an empty HOME, and the bench figures from the same run's logs. Later commits change only documents, signoff/pending and the benches' `minutes`, and the `.ci/run` of commit 08ecf09 gave the same values to the last digit. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -163,20 +163,20 @@ signoff/pending lists every open item with its reason.
 
 ## CPU time
 
-Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` named under Results, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 110 s on this machine and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 119.6 thread minutes here.
+Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` of commit 08ecf09 in a clean clone with an empty HOME, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 105 s on this machine just after that run and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 114.5 thread minutes here.
 
 | Bench | Runs | Thread minutes | Longest run, minutes |
 |---|---|---|---|
-| linearity | 3 corners and 20 mismatch samples | 67.6 | 3.3 |
-| decide | 3 corners, two halves each | 54.0 | 20.3 |
-| range | 3 corners at 70 C | 10.6 | 3.9 |
-| phase_block, comp_block | 3 corners and 20 samples each | 10.3 | 0.5 |
-| supply | 3 corners, each also with two reference steps | 9.9 | 1.2 |
-| function | 3 corners | 5.4 | 2.0 |
-| startup, dump_block, ota, ota_block | 3 corners each | 3.4 | 1.0 |
-| Sum | | 161.3 | |
+| linearity | 3 corners and 20 mismatch samples | 52.6 | 2.5 |
+| decide | 3 corners, two halves each | 42.1 | 15.9 |
+| range | 3 corners at 70 C | 8.7 | 3.2 |
+| phase_block, comp_block | 3 corners and 20 samples each | 8.3 | 0.3 |
+| supply | 3 corners, each also with two reference steps | 7.4 | 0.9 |
+| function | 3 corners | 4.8 | 1.7 |
+| startup, dump_block, ota, ota_block | 3 corners each | 2.7 | 0.9 |
+| Sum | | 126.7 | |
 
-The whole `signoff run signoff/lenif.toml` took 20.7 minutes of wall time and the whole `.ci/run` 21.2 minutes. The sum misses the budget by 35 %, and it is listed in signoff/pending. With eight runs at once each run is slower than alone: the function bench at tt took 108 s in this run and 87.5 s alone at commit f6c1adb, so at the reference's conditions the same benches would take about 131 thread minutes. A two-core machine of this speed would finish in about 80 minutes, and one of the slowest kind met in about 135 minutes, past CI's 120.
+The whole `signoff run signoff/lenif.toml` took 16.2 minutes of wall time and the whole `.ci/run` 16.7 minutes. The sum misses the budget by 11 %, and the budget is listed in signoff/pending. The same machine varies: an earlier `.ci/run` of commit eb72903, with the same figures to the last digit, took 161.3 thread minutes and 21.2 minutes, where the reference had taken 110 s. A two-core machine of this speed would finish in about 65 minutes, and one of the slowest kind met in about 111 minutes, near CI's 120.
 
 Three changes were tried against the budget, each checked against a finer step or a tighter tolerance:
 1. The drawn leaves are simulated from their merged extraction (see Layout). The function bench at tt took 202 s with one instance a finger (commit 4c761c2) and 103 s merged (commit eb72903), the two run side by side. A whole `signoff run` of commit f6c1adb, with six runs at once and side runs beside it, took 143.1 thread minutes.
@@ -192,7 +192,7 @@ The bench set was cut earlier as follows, each change checked against a run at h
 - The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
 - Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
 
-Each bench's `minutes` is three times its longest run here scaled to the slowest machine by the reference (184 s over 110 s).
+Each bench's `minutes` is three times its longest run in the run of eb72903, scaled to the slowest machine by the reference (184 s over 110 s).
 
 ## Commands
 

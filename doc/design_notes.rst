@@ -308,3 +308,6 @@ Tolerances that move the rates
 
 Fixed steps between packets
    The supply bench ran at a 10 ns maximum step for 140 us, and the 100 nA plateaus of the linearity and range benches at 20 ns for 92 us, so a third to a fifth of their timepoints fell between packets. At 100 ns the supply bench's rate changes moved by at most 0.0008 points at tt, ss_cold and ff_hot against 10 ns, and by at most 0.0006 points at tt against 50 ns. The 100 nA rate of the linearity bench at tt read 193.234 kHz against 193.235 kHz at 20 ns and 193.234 kHz at 50 ns, with 11923 timepoints in that plateau against 14857.
+
+Merged netlist named before it exists
+   Once signoff/lenif.toml named build/merged/CELL.spice as each drawn leaf's ``extracted`` netlist, ``signoff extract signoff/lenif.toml`` refused to run in a clean clone, because that file is made from the extraction itself. The build now extracts through signoff/lenif_core.toml, which lists the same layouts with ``parasitics = "c"``, and its output matched the extraction through lenif.toml byte for byte on all four leaves.

@@ -33,7 +33,6 @@ class Device:
 
 @dataclass
 class Netlist:
-    header: list
     subckt: str
     ports: list
     devices: list = field(default_factory=list)
@@ -51,18 +50,16 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
-    header, netlist = [], None
+    netlist = None
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or line.startswith("*"):
-            if netlist is None:
-                header.append(line)
             continue
         key = words[0].lower()
         if key == ".subckt":
             if netlist is not None or len(words) < 3:
                 raise NetlistError(f"unexpected subcircuit line: {line}")
-            netlist = Netlist(header, words[1], words[2:])
+            netlist = Netlist(words[1], words[2:])
         elif netlist is None:
             raise NetlistError(f"line before .subckt: {line}")
         elif key == ".ends":
@@ -112,7 +109,7 @@ def merge(netlist):
             order.append(groups[key])
         groups[key].append(device)
 
-    merged = Netlist(netlist.header, netlist.subckt, netlist.ports, capacitors=netlist.capacitors)
+    merged = Netlist(netlist.subckt, netlist.ports, capacitors=netlist.capacitors)
     for group in order:
         first = group[0]
         if len(group) == 1:

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lenif import measure
+from lenif import measure, ngspice
 from lenif.measure import MeasureError
 
 WINDOW = 500
@@ -37,13 +37,6 @@ SIGNALS = ["valid", "rise"] + [f"count{bit}" for bit in range(BITS)]
 # reversal much shorter than a clk edge only moves an input edge by as much
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim")
 MAX_REVERSAL = 1e-9
-
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|"
-    r"timestep too small|icarus shim failed|no such command|unable to open|undefined parameter|"
-    r"can't find|cannot find|could not find|not found",
-    re.I | re.M)
-SEED_OPTION = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
 
 
 @dataclass(frozen=True)
@@ -146,16 +139,13 @@ def deck(half, settings):
         raise MeasureError(f"{half.label} half: the current ramps overlap each other")
     vdd = settings["vdd"]
     window_pins = ["vdd" if WINDOW >> bit & 1 else "vss" for bit in reversed(range(BITS))]
-    seed = ""
-    if settings["seed"] and not SEED_OPTION.search(settings["header_text"]):
-        seed = f".option seed={settings['seed']}"
     fields = {
         "label": half.label,
         "corner": settings["corner"],
         "header": settings["header"],
         "netlist": settings["netlist"],
         "root": settings["root"],
-        "seed": seed,
+        "seed": ngspice.seed_line(settings),
         "vdd": f"{vdd:g}",
         "threshold": f"{vdd / 2:g}",
         "current": pairs(current_points(half, schedule)),
@@ -174,31 +164,8 @@ def deck(half, settings):
     return Template(TEMPLATE.read_text()).substitute(fields)
 
 
-def spiceinit():
-    lines = []
-    inherited = os.environ.get("SPICE_USERINIT_DIR")
-    if inherited and Path(inherited, ".spiceinit").is_file():
-        lines = Path(inherited, ".spiceinit").read_text().splitlines()
-    else:
-        lines = ["set ngbehavior=hsa", "set ng_nomodcheck"]
-    lines = [line for line in lines if "num_threads" not in line]
-    return "\n".join(["set num_threads=1", *lines]) + "\n"
-
-
 def settings_from_environment(root):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    header = (root / os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = (root / os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise MeasureError(f"{path} does not exist")
+    settings = ngspice.settings_from_environment(root)
 
     vvp = root / "build/cosim/lenif_counter.vvp"
     source = root / "rtl/lenif_counter.sv"
@@ -212,23 +179,12 @@ def settings_from_environment(root):
     if not 0 < step_scale <= 1:
         raise MeasureError(f"{STEP_SCALE} must lie in (0, 1], not {step_scale:g}")
 
-    return {
-        "root": root,
-        "header": header,
-        "header_text": header.read_text(),
-        "netlist": netlist,
-        "folder": (root / os.environ["SIGNOFF_DIR"]).resolve(),
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "seed": os.environ.get("SIGNOFF_SEED", ""),
-        "vdd": vdd,
-        "vvp": vvp,
-        "step_scale": step_scale,
-    }
+    settings.update(vvp=vvp, step_scale=step_scale)
+    return settings
 
 
 def log_errors(text):
-    return [line.strip() for line in text.splitlines()
-            if NGSPICE_ERROR.search(line) and not REVERSAL.search(line)]
+    return [line for line in ngspice.log_errors(text) if not REVERSAL.search(line)]
 
 
 def reversals(text):
@@ -248,7 +204,7 @@ def simulate(settings):
         folder = settings["folder"] / f"decide_{half.label}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / RECORD).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / ".spiceinit").write_text(ngspice.spiceinit())
         (folder / "decide.sp").write_text(deck(half, settings))
         with open(folder / "ngspice.log", "w") as log:
             code = subprocess.run(

@@ -94,6 +94,23 @@ The wiring figure is the extraction's total capacitance besides the devices. The
 
 Its planted fault tests/faults/cint_unit_open.patch stops the bottom-plate wiring of Cint one column short, and LVS catches it.
 
+## Counter
+
+lenif_counter counts the packets of `pulse` in back-to-back windows of `window` `clk` periods and compares each window with the one before it. Its logic bench (benches/logic.py) runs two Icarus testbenches on the RTL alone, so it has no corners.
+
+| Testbench | Checks |
+|---|---|
+| benches/lenif_counter_tb.sv | `valid` in every `clk` period, and `count` and `rise` at every decision and between decisions, against a behavioural reference |
+| benches/lenif_counter_reset_tb.sv | `count`, `rise` and `valid` known at every `clk` edge and between edges from the first reset on, and 0 during reset, with `pulse` running through four resets (one shorter than a `clk` period, one released on a `clk` edge and one on a `pulse` edge) and a change of `window` while counting |
+
+The reference time-stamps each rising edge of `pulse`. The packet is taken into the first synchroniser stage at the first `clk` edge after it, into the second at the next edge, and into the window of the edge after that. Counting starts at the third edge after `rst_n` rises. Pulse edges are kept 1 ns from every `clk` edge, so the simulation has no race at the first stage. The first decision after reset has its count checked and its `rise` left out.
+
+The pulse rates come from `stimulus_rates()` in benches/logic.py, the ideal rates of 1 nA, 10 nA, 100 nA, 1 uA and 1.3 uA at 0.5 pC. Each rate runs six windows (two at the rate, then +4 %, -4 %, +1 % and -1 %) with periods spread by 5 % from a fixed-seed generator and widths of 150 ns to 250 ns. `clk` is 100 kHz for 2 kHz and 20 kHz and 10 MHz above, and the window is 500 or 5000 periods for about 100 counts. Three more cases at 10 MHz follow: four windows of 500 periods with exactly 100 pulses each, twelve windows of 3 periods, and three of 65535 periods at 2.6 MHz.
+
+The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. A `signoff sim` of it at tt gave 0 failures in 458408 checks over 49 windows (18 rising, 17 falling and 6 equal) and 551 checks of the reset test, in 6 s.
+
+The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 17 failures with it.
+
 ## Results
 
 Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from the `signoff run signoff/lenif.toml` of one `.ci/run` in a clean clone of commit eb72903 with an empty HOME, and the bench figures from the same run's logs. Later commits change only documents, signoff/pending and the benches' `minutes`, and the `.ci/run` of commit 08ecf09 gave the same values to the last digit. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
@@ -204,9 +221,10 @@ Each bench's `minutes` is three times its longest run in the run of eb72903, sca
 | `make render` | Renders the PNGs of the drawn leaves in doc/ from the built GDS |
 | `make sim` | Builds, then runs the function bench at tt and prints both rates and their ratio |
 | `make test` | Python tests, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `python3 benches/logic.py` | Runs the counter's testbench and reset test in Icarus in build/logic and prints their failures |
 
 `.ci/run` installs the Python packages that the tests import, checks that the tools it runs are there, and runs `make test`.
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's own bench and flow are not built yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).
+The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's flow are not built yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).

@@ -14,7 +14,7 @@ LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all build layout merged render sim test pytest signoff pending clean
+.PHONY: all build layout merged render sim test pytest signoff pending clean model
 all: build
 
 build: $(NETLISTS) cosim layout merged
@@ -57,6 +57,22 @@ render: layout
 
 sim: build
 	signoff sim signoff/lenif.toml function --corner tt
+
+# the model at each corner from its bench, with transistor spot checks off the decades at tt;
+# the CSV files in doc/ are committed, so this runs by hand after the circuit changes
+MODEL_RUNS := build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_LOGS := $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner)/command.log)
+RUN ?= commit $(shell git rev-parse --short HEAD)
+
+model: $(MODEL_LOGS)
+	$(PYTHON) -m lenif.sweep $(MODEL_RUNS) doc --run "$(RUN)"
+
+$(MODEL_RUNS)/tt/spec/model/tt/command.log: build
+	MODEL_SPOTS=3n,30n,300n signoff sim signoff/lenif.toml model --corner tt --out $(MODEL_RUNS)/tt
+
+$(MODEL_RUNS)/%/spec/model/%/command.log: build
+	signoff sim signoff/lenif.toml model --corner $* --out $(MODEL_RUNS)/$*
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lenif import measure, model, ngspice
+from lenif import measure, model, ngspice, noise
 from lenif.measure import MeasureError
 
 BENCHES = Path(__file__).resolve().parent
@@ -30,6 +30,9 @@ CINT_DRAWN = 8.14e-12
 RAMP_START = 0.5e-6
 RAMP_SPAN = (1.1, 0.7)
 HELD_REQUEST = 0.2e-6
+
+# decision error rate for 1% steps at 256 counts, at both ends of the decision bench
+DECISION_POINTS = {"10n": 10e-9, "1u": 1e-6}
 
 # Gm and output conductance are read where the OTA is still flat
 GM_FREQUENCY = 100.0
@@ -241,12 +244,23 @@ def spots_from_environment():
     return [SPOTS[label] for label in labels]
 
 
-def report(parameters, packet, transistor, spot_rates):
-    figures = {name: value for name, value in model.printed(parameters).items()
-               if name not in ("trip_noise_uv", "packet_noise_fc")}
+def report(parameters, packet, estimate, transistor, spot_rates):
+    figures = model.printed(parameters)
     figures["dump_ns"] = packet["dump"] * 1e9
     figures["charge_spread_pct"] = packet["charge_spread"] * 100
     figures["dead_time_ns"] = model.dead_time(parameters) * 1e9
+
+    # noise, an estimate from .noise at fixed operating points
+    figures["comparator_noise_uv"] = estimate.comparator_v * 1e6
+    figures["vint_at_trip_noise_uv"] = estimate.vint_at_trip_v * 1e6
+    figures["dump_noise_uv"] = estimate.dump_v * 1e6
+    figures["precharge_noise_uv"] = estimate.precharge_v * 1e6
+    figures["res_high_po_noise_ratio"] = estimate.resistor_ratio
+    for label, current in DECISION_POINTS.items():
+        period = 1 / float(model.rate(current, parameters))
+        figures[f"period_jitter_{label}_ppm"] = 1e6 * model.period_jitter(current, parameters) / period
+    worst, _ = model.decision_error_pct(DECISION_POINTS.values(), parameters)
+    figures["decision_error_pct"] = worst
 
     model_rate = float(model.rate(LOOP.current, parameters))
     signed = agreement_pct(model_rate, transistor.rate)
@@ -283,7 +297,8 @@ def main():
         found.update(run_timing(settings, folder))
         packet = run_packet(settings, folder)
         found.update({name: packet[name] for name in ["packet_charge", "packet_capacitance", "integrating_capacitance"]})
-        parameters = model.Parameters(**found)
+        estimate = noise.estimate(dict(settings, folder=folder))
+        parameters = model.Parameters(**found, trip_noise=estimate.trip_noise_v, packet_noise=estimate.packet_noise_c)
         model.check(parameters)
         transistor = run_loop(settings, folder, LOOP)
         spot_rates = {loop.label: run_loop(settings, folder, loop) for loop in spots}
@@ -292,7 +307,7 @@ def main():
         return 1
 
     try:
-        figures = report(parameters, packet, transistor, spot_rates)
+        figures = report(parameters, packet, estimate, transistor, spot_rates)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -7,9 +7,7 @@ stands for one moment of the packet cycle, and is an estimate.
 import math
 import os
 import re
-import signal
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,17 +15,15 @@ from string import Template
 
 import numpy as np
 
-from lenif import measure
+from lenif import measure, ngspice
 from lenif.measure import MeasureError
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-# drawn values, as in the dump bench; the cap corner moves both
-CINT = 8e-12
+# drawn packet capacitor, as in the dump bench
 CP = 1e-12
-PACKET_CHARGE = CP * 0.5
 
 # band of every noise run, points a decade
 START = 1.0
@@ -53,11 +49,6 @@ RESISTOR_BAND = (10.0, 1e3)
 RESISTOR_POINTS = 10
 RESISTOR_TOLERANCE = 0.1
 
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|^\s*error:|aborted|no ac value|not available or has zero length|"
-    r"no such (vector|variable|plot|command)|timestep too small|singular matrix|"
-    r"stepping failed|can't find|cannot find|could not find|unable to open|undefined|not found",
-    re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
@@ -165,10 +156,6 @@ def read_spectrum(path, column, start, stop, points):
     return Spectrum(frequency, density)
 
 
-def log_errors(text):
-    return [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-
-
 def read_figures(text, names):
     """Each name printed once as 'name = number'; a missing, repeated or garbled one fails."""
     found = {}
@@ -205,7 +192,7 @@ def read_run(folder, deck, start=START, stop=STOP, points=POINTS, seconds=0.0):
         text = (folder / "ngspice.log").read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"{folder / 'ngspice.log'}: cannot read ({error.strerror})")
-    errors = log_errors(text)
+    errors = ngspice.log_errors(text)
     if errors:
         raise MeasureError(f"ngspice failed ({errors[0][:160]}); see {folder / 'ngspice.log'}")
     figures = read_figures(text, deck.figures)
@@ -218,16 +205,6 @@ def read_run(folder, deck, start=START, stop=STOP, points=POINTS, seconds=0.0):
                 f"{name}: the spectrum integrates to {spectrum.rms:.4g} V, ngspice gives {printed:.4g} V")
         spectra[name] = spectrum
     return Run(figures, spectra, read_temperature(text), seconds)
-
-
-def spiceinit():
-    inherited = os.environ.get("SPICE_USERINIT_DIR")
-    if inherited and Path(inherited, ".spiceinit").is_file():
-        lines = Path(inherited, ".spiceinit").read_text().splitlines()
-    else:
-        lines = ["set ngbehavior=hsa", "set ng_nomodcheck"]
-    lines = [line for line in lines if "num_threads" not in line]
-    return "\n".join(["set num_threads=1", *lines]) + "\n"
 
 
 def deck_text(deck, settings, **fields):
@@ -251,7 +228,7 @@ def simulate(deck, text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in deck.spectra:
         (folder / f"{name}.txt").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
     (folder / f"{deck.name}.sp").write_text(text)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     begin = time.monotonic()
@@ -349,79 +326,3 @@ def estimate(settings):
         raise MeasureError(f"res_high_po gives {ratio:.3f} of 4kTR, so the kit's resistors do not make noise")
     gain = read_gain(folder / COMPARATOR.name)
     return combine(runs[OTA.name], runs[COMPARATOR.name], gain, runs[RESISTOR.name])
-
-
-def edge_jitter(trip_noise_v, current, cint=CINT):
-    """Trip time noise: the comparator's input noise over the slope of vint."""
-    return trip_noise_v * cint / current
-
-
-def period_jitter(trip_noise_v, packet_noise_c, current, cint=CINT):
-    """Each period has two trips, and one packet whose charge noise the input must make up."""
-    sigma_t = edge_jitter(trip_noise_v, current, cint)
-    return math.sqrt(2 * sigma_t ** 2 + (packet_noise_c / current) ** 2)
-
-
-def relative_jitter(estimate, current, packet_charge=PACKET_CHARGE, cint=CINT):
-    """Period jitter over the period Q / Iin."""
-    period = packet_charge / current
-    return period_jitter(estimate.trip_noise_v, estimate.packet_noise_c, current, cint) / period
-
-
-def settings_from_environment(root):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    header = (root / os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = (root / os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise MeasureError(f"{path} does not exist")
-    return {
-        "root": root,
-        "header": header,
-        "netlist": netlist,
-        "folder": (root / os.environ["SIGNOFF_DIR"]).resolve(),
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "vdd": vdd,
-    }
-
-
-def report(estimate, stream):
-    print(f"trip_noise_uv = {estimate.trip_noise_v * 1e6:.2f}", file=stream)
-    print(f"packet_noise_fc = {estimate.packet_noise_c * 1e15:.4f}", file=stream)
-    print(f"res_high_po_noise_ratio = {estimate.resistor_ratio:.4f}", file=stream)
-    for label, current in (("10n", 10e-9), ("1u", 1e-6)):
-        print(f"period_jitter_{label}_ppm = {relative_jitter(estimate, current) * 1e6:.1f}", file=stream)
-    print(f"comparator_noise_uv = {estimate.comparator_v * 1e6:.2f}", file=stream)
-    print(f"vint_at_trip_noise_uv = {estimate.vint_at_trip_v * 1e6:.2f}", file=stream)
-    print(f"first_stage_gain = {estimate.first_stage_gain:.3f}", file=stream)
-    print(f"dump_noise_uv = {estimate.dump_v * 1e6:.2f}", file=stream)
-    print(f"precharge_noise_uv = {estimate.precharge_v * 1e6:.2f}", file=stream)
-    print(f"precharge_model_ratio = {(estimate.precharge_model_v / estimate.precharge_v) ** 2:.4f}", file=stream)
-    for name, seconds in estimate.seconds.items():
-        print(f"{name}_run_s = {seconds:.2f}", file=stream)
-
-
-def stop_on_signal(number, frame):
-    raise SystemExit(128 + number)
-
-
-def main():
-    signal.signal(signal.SIGTERM, stop_on_signal)
-    try:
-        result = estimate(settings_from_environment(Path.cwd()))
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    report(result, sys.stdout)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -137,7 +137,7 @@ def test_figure_printed_twice_fails(resistor):
 
 def test_failed_noise_run_fails(tmp_path):
     shutil.copy(CASES / "noise_failed.log", tmp_path / "ngspice.log")
-    with pytest.raises(MeasureError, match="no AC value"):
+    with pytest.raises(MeasureError, match="ngspice failed"):
         noise.read_run(tmp_path, noise.OTA)
 
 
@@ -186,19 +186,3 @@ def test_packet_noise_adds_kt_over_c():
 
 # jitter
 
-def test_edge_jitter_is_noise_over_slope():
-    assert noise.edge_jitter(1e-3, 1e-6) == pytest.approx(8e-9)
-    assert noise.edge_jitter(1e-3, 10e-9) == pytest.approx(800e-9)
-
-
-def test_period_jitter_two_trips_and_one_packet():
-    assert noise.period_jitter(1e-3, 0.0, 1e-6) == pytest.approx(math.sqrt(2) * 8e-9)
-    assert noise.period_jitter(0.0, 1e-15, 1e-6) == pytest.approx(1e-9)
-    assert noise.period_jitter(1e-3, 1e-15, 1e-6) == pytest.approx(math.sqrt(128e-18 + 1e-18))
-
-
-def test_relative_jitter_over_the_period():
-    estimate = noise.Estimate(1e-3, 1e-15, 1.0, 0, 0, 0, 0, 0, 0, 27.0, {})
-    expected = math.sqrt(128e-18 + 1e-18) / 0.5e-6
-    assert noise.relative_jitter(estimate, 1e-6) == pytest.approx(expected)
-    assert noise.relative_jitter(estimate, 10e-9) == pytest.approx(expected)

@@ -71,8 +71,11 @@ model: $(MODEL_LOGS)
 $(MODEL_RUNS)/tt/spec/model/tt/command.log: build
 	MODEL_SPOTS=3n,30n,300n signoff sim signoff/lenif.toml model --corner tt --out $(MODEL_RUNS)/tt
 
-$(MODEL_RUNS)/%/spec/model/%/command.log: build
-	signoff sim signoff/lenif.toml model --corner $* --out $(MODEL_RUNS)/$*
+$(MODEL_RUNS)/ss_cold/spec/model/ss_cold/command.log: build
+	signoff sim signoff/lenif.toml model --corner ss_cold --out $(MODEL_RUNS)/ss_cold
+
+$(MODEL_RUNS)/ff_hot/spec/model/ff_hot/command.log: build
+	signoff sim signoff/lenif.toml model --corner ff_hot --out $(MODEL_RUNS)/ff_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

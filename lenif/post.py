@@ -144,7 +144,7 @@ def pairing_figures(rates, unpaired, extra, figures):
 
 
 def linearity(folder, figures):
-    names = ["time", "iset", "pulse", "fire", "iin", "vref", "vdd"]
+    names = ["time", "iset", "pulse", "fire", "iin", "vref", "vdd", "idd"]
     tables, rates, unpaired, extra = decade_points(
         folder, "linearity", ["1n", "10n", "100n", "1u"], names, figures)
     residuals = fit_figures(rates, figures)
@@ -160,6 +160,11 @@ def linearity(folder, figures):
     figures.put("vg_error_mv", abs(ground))
     figures.put("vg_error_signed_mv", ground)
     dip_figures(tables["1u"], rates["1u"], figures)
+
+    # supply current over the rate window of each point, for the datasheet
+    for label, rate in rates.items():
+        supply = measure.window_average(tables[label]["time"], tables[label]["idd"], rate.first, rate.last)
+        figures.put(f"idd_{label}_ua", supply * 1e6)
 
 
 def range_(folder, figures):

@@ -211,9 +211,9 @@ def polyfit_residuals(currents, rates):
 def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     currents = [1e-9, 10e-9, 100e-9, 1e-6]
     rates = linear_rates(currents, {1: 0.99})
-    for label, current, rate, ground in zip(["1n", "10n", "100n", "1u"], currents, rates, grounds):
-        columns = rate_record([(current, rate, ground, 6e-6)])
-        del columns["idd"]
+    supplies = [5e-6, 6e-6, 7e-6, 9e-6]
+    for label, current, rate, ground, supply in zip(["1n", "10n", "100n", "1u"], currents, rates, grounds, supplies):
+        columns = rate_record([(current, rate, ground, supply)])
         write_table(tmp_path / f"linearity_{label}.txt", columns)
     code, figures, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert code == 0, err
@@ -236,6 +236,8 @@ def test_linearity(tmp_path, monkeypatch, capsys, grounds, worst):
     assert values["unpaired_trips"] == 0
     assert values["fire_extra_crossings"] == 0
     assert values["interval_ratio_pct"] == pytest.approx(100, abs=1e-3)
+    for label, supply in zip(["1n", "10n", "100n", "1u"], supplies):
+        assert values[f"idd_{label}_ua"] == pytest.approx(supply * 1e6, rel=1e-4)
 
 
 def test_linearity_pairs_a_trip_that_lags_its_packet(tmp_path, monkeypatch, capsys):

@@ -45,6 +45,23 @@ def read_figures(path):
     return figures
 
 
+def read_parameters(path, corner):
+    """Model parameters at one corner from the committed model_parameters.csv."""
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist; run make model")
+    with open(path) as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if not rows or corner not in rows[0]:
+        raise MeasureError(f"{path} has no column for corner {corner}")
+    figures = {}
+    for row in rows:
+        try:
+            figures[row["figure"]] = float(row[corner])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{path}: unreadable row {row}")
+    return model.from_printed(figures)
+
+
 def log_path(runs, corner):
     return runs / corner / "spec" / "model" / corner / "command.log"
 

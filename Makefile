@@ -14,7 +14,7 @@ LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all build layout merged render sim test pytest signoff pending clean
+.PHONY: all build layout merged render sim flow test pytest signoff pending clean
 all: build
 
 build: $(NETLISTS) cosim layout merged
@@ -57,6 +57,10 @@ render: layout
 
 sim: build
 	signoff sim signoff/lenif.toml function --corner tt
+
+# the stock OpenROAD flow into build/flow, then its violations and worst slacks
+flow:
+	$(PYTHON) benches/flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -161,6 +161,32 @@ Side runs outside CI, with `signoff sim` on the schematic of the landed first cu
 
 signoff/pending lists every open item with its reason.
 
+## Flow
+
+The counter is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform sky130hd). flow/run.sh runs the flow's own Makefile where it is installed, with `DESIGN_CONFIG` set to flow/lenif_counter/config.mk, and every stage is written into build/flow. The flow bench (benches/flow.py) runs the script afresh and reads the routed design's reports.
+
+| Setting | Value |
+|---|---|
+| `clk` | 50 ns (20 MHz), uncertainty 0.25 ns for setup and 0.1 ns for hold |
+| `pulse` | 500 ns (2 MHz), high for 150 ns |
+| Corners | slow on sky130_fd_sc_hd__ss_100C_1v60, fast on sky130_fd_sc_hd__ff_n40C_1v95, from the PDK's Liberty |
+| Derate | 5 %, early and late, on cell and net delays |
+| Floorplan | 100 um x 100 um die, 80 um x 80 um core, placement density 0.65 |
+| Ports | inputs driven by buf_2, outputs loaded by 10 fF with 10 ns of output delay |
+| Threads | 2 (`NUM_CORES`) |
+
+The toggle level crosses from `pulse` into `clk` through the two-stage synchroniser, so its delay is bounded to 10 ns with clock latency ignored and it has no hold check. `rst_n` and `window` are false paths, because `rst_n` is released through its own synchroniser and `window` is set on pins and held while the counter runs. The flow's own timing repair after the clock tree is skipped, and flow/lenif_counter/post_cts.tcl repairs setup and hold (0.1 ns of hold margin) against the SDC read again with the tree's clocks propagated. flow/lenif_counter/corner_slack.tcl writes the worst setup and hold slack of each corner of the routed design, timed on its extracted parasitics, and the bench fails unless they agree with the flow's own worst slacks.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis | 256, 56 of them flip-flops, 2955 um2 |
+| Detailed-router violations | 0 |
+| Nets with antenna violations | 0 |
+| Worst setup slack, slow and fast | 8.938 ns, 9.691 ns |
+| Worst hold slack, slow and fast | 0.495 ns, 0.108 ns |
+
+The worst setup path is the synchroniser's bounded crossing. A run takes 1.6 minutes of wall time and about 2 thread minutes.
+
 ## CPU time
 
 Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` of commit 08ecf09 in a clean clone with an empty HOME, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 105 s on this machine just after that run and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 114.5 thread minutes here.
@@ -203,10 +229,11 @@ Each bench's `minutes` is three times its longest run in the run of eb72903, sca
 | `make layout` | Draws the layouts alone, each with Magic's full DRC at zero |
 | `make render` | Renders the PNGs of the drawn leaves in doc/ from the built GDS |
 | `make sim` | Builds, then runs the function bench at tt and prints both rates and their ratio |
+| `make flow` | Runs the stock OpenROAD flow on the counter into build/flow and prints its violations and worst slacks |
 | `make test` | Python tests, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `.ci/run` installs the Python packages that the tests import, checks that the tools it runs are there, and runs `make test`.
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's own bench and flow are not built yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).
+The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model and the counter's own bench are not built yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).

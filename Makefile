@@ -63,7 +63,7 @@ sim: build
 MODEL_RUNS := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_LOGS := $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner)/command.log)
-RUN ?= commit $(shell git rev-parse --short HEAD)
+RUN ?= the model bench runs of commit $(shell git rev-parse --short HEAD)
 
 model: $(MODEL_LOGS)
 	$(PYTHON) -m lenif.sweep $(MODEL_RUNS) doc --run "$(RUN)"

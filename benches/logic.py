@@ -8,13 +8,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lenif import model, sweep
+from lenif.measure import MeasureError
+
 RTL = ROOT / "rtl/lenif_counter.sv"
 COUNTER_BENCH = ROOT / "benches/lenif_counter_tb.sv"
 RESET_BENCH = ROOT / "benches/lenif_counter_reset_tb.sv"
 STIMULUS = "stimulus.svh"
 
-PACKET = 0.5e-12
-CURRENTS = (1e-9, 10e-9, 100e-9, 1e-6, 1.3e-6)
+# the model at tt, from its committed table; 2 uA lies past the busy-time limit
+MODEL = ROOT / "doc/model_parameters.csv"
+CURRENTS = (1e-9, 10e-9, 100e-9, 1e-6, 2e-6)
 FULL_SCALE = 1e-6
 
 # the slowest clock with at least this many periods in a mean pulse interval, else the fastest
@@ -73,7 +79,11 @@ class ResetResult:
 
 def stimulus_rates():
     """Pulse rates in Hz, one case each."""
-    return [current / PACKET for current in CURRENTS]
+    try:
+        parameters = sweep.read_parameters(MODEL, "tt")
+    except MeasureError as error:
+        raise BenchError(str(error))
+    return [float(model.rate(current, parameters)) for current in CURRENTS]
 
 
 def clock_for(rate):

@@ -1,16 +1,22 @@
 import importlib.util
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lenif import model, sweep
 
 spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
-CASES = logic.schedule(logic.stimulus_rates())
+# schedule() on rates of 0.5 pC packets, so the clocks and windows have known answers
+IDEAL = [2e3, 20e3, 200e3, 2e6, 2.6e6]
+CASES = logic.schedule(IDEAL)
 PLANNED = sum(len(case.periods_ps) for case in CASES)
 
 
@@ -28,8 +34,21 @@ def reset_output(checks=551, failures=0, decisions=44, lines=()):
                               f"decisions = {decisions}"]) + "\n"
 
 
-def test_rates_are_the_ideal_packet_rates():
-    assert logic.stimulus_rates() == pytest.approx([2e3, 20e3, 200e3, 2e6, 2.6e6], rel=1e-12)
+def test_rates_come_from_the_model_at_tt():
+    parameters = sweep.read_parameters(logic.MODEL, "tt")
+    rates = logic.stimulus_rates()
+    assert rates == pytest.approx([float(model.rate(current, parameters)) for current in logic.CURRENTS])
+
+    # within a few percent of 0.5 pC a packet, and the last at the busy-time limit
+    for current, rate in zip(logic.CURRENTS[:4], rates):
+        assert rate == pytest.approx(current / 0.5e-12, rel=0.06)
+    assert rates[-1] == pytest.approx(1 / parameters.busy_time)
+
+
+def test_rates_without_the_model_table_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "MODEL", tmp_path / "model_parameters.csv")
+    with pytest.raises(logic.BenchError, match="make model"):
+        logic.stimulus_rates()
 
 
 def test_schedule_clocks_and_windows():

@@ -163,6 +163,30 @@ Decision bench at trtol 1
 Slow settling inside the lock tolerance
    After the step to 1 uA the intervals lengthen from 515.6 ns to 518.3 ns over about ten packets, which is inside the 2% lock tolerance. A rate window that started at lock read 0.07% high over 16 intervals, and the 77-packet plateau diluted it to about 0.02%. Rate windows now start no earlier than 5 us into a plateau, so a 13 us plateau reads within 0.01% of the long one.
 
+Model
+-----
+
+Comparator delay ramp that missed the threshold
+   The first timing deck of the model bench ramped ``vint`` from 0.95 V to 0.85 V, around the 0.914 V of ``vth`` at tt. ``vth`` reads 1.004 V at ss_cold and 0.789 V at ff_hot, so the ramp never crossed it there and the bench found no trip. The ramp now runs from 1.1 V to 0.7 V at the 1 uA slope of 8.14 pF, 3.2 us, and the bench fails unless it sees exactly one trip and one crossing of ``vth``.
+
+Noise band that had not converged
+   Integrated from 1 Hz to 10 GHz, the noise on Cp at the end of the dump still held 1.6% of its power in the top decade, because the dump switch's pole lies near 1 GHz. Every noise run now reaches 100 GHz, and the estimate fails when more than 1% of a used integral's power lies in its top decade. The precharge run, which only serves as a comparison with kT/C, still holds about 1% there.
+
+Switch noise below kT/C
+   A res_high_po resistor with 1 pF gave exactly kT/C in ``.noise``, and the kit's resistor reads 4kTR to four digits. The precharge switch (W = 1 um, L = 0.15 um) with the same 1 pF gave 0.73 to 0.91 of kT/C over the corners, because the kit's MOS model gives less channel noise at zero drain voltage than equilibrium allows. The precharge term of the packet noise is therefore kT/C on the drawn 1 pF, and the model bench prints the kit's figure beside it.
+
+Comparator noise held near its trip
+   The comparator's input-referred noise depends on how far above its trip ``vint`` is held, 606, 584, 545 and 430 uV at 0.5, 1, 2 and 4 mV at tt with an earlier, coarser search for the trip, because the steering feedback that gives the hysteresis raises the first stage's gain near the trip (to about 13 near 3 MHz). The estimate holds ``vint`` 1 mV above the falling trip, found by a DC sweep in 0.25 mV steps, and integrates over the first stage's whole band. The later stages filter more than the first stage's band, so the figure (596 uV at tt) is an upper bound of the trip noise.
+
+Saturation inside the fine sweep
+   The fine sweep runs to 1.6 uA, past the busy-time limit of 1.38 uA at ss_cold, and its worst residual first read -18.3% there. The residual is reported over 1 nA to 1 uA, where the line is fitted, and the input at which the model's rate reaches 1 / t_busy is printed on its own (1.57 uA at tt, 1.38 uA at ss_cold and 1.84 uA at ff_hot).
+
+Counter
+-------
+
+Unknown test that reported a known value as unknown
+   Icarus 13 sometimes returned 1 from ``$isunknown({count, rise, valid})`` with every bit known, depending on the expression around it. The reset testbench tests for unknown bits with an XOR reduction, which is x exactly when a bit is x or z.
+
 Layout
 ------
 

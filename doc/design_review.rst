@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Fatal
      - Upper-limit rows read magnitudes, and signed values print under their own names
      - tests of lenif.post with negative worst errors; every rate bench prints both names
-     - Tested. The model's agreement figure is not built yet, and its pending row carries the rule
+     - Tested. The model bench prints ``agreement_pct`` as a magnitude and ``agreement_signed_pct`` with its sign
    * - R11
      - A start-up that relies on a fast supply edge settles on the 10 us ramp only
      - Serious
@@ -138,13 +138,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Serious
      - 10 fF on ``dx``, ``dy``, ``fx`` and ``fy`` and 3 fF on ``xd``, ``nx`` and ``ny`` in the schematic, with the margins restored under them by a lighter output mirror, longer fold clamps, narrower boost switches and four more tail units. Cint's load is 21 um square, so that with the units' bottom plates ``vint`` keeps about 1 pF
      - ota bench, row ota_phase_margin; dump_block, own row dump_settling; side runs of both on the extracted leaves
-     - See the results table of the README for the figures of the signed-off run
+     - See the results table of the datasheet for the figures of the signed-off run
    * - R22
      - A planted model fault in a drawn leaf changes nothing that kind models simulates once the leaf has its layout
      - Serious
      - The circuit fault that moves a figure of the model is planted in an undrawn leaf
-     - Not built yet: the model and its fault stand in signoff/pending
-     - Open
+     - The [[fault]] long_bias_resistor (tests/faults/long_bias_resistor.patch), caught in ``signoff run``
+     - Met: in the ``.ci/run`` of commit e7712a8, ota_gm read 55.2 uS to 82.7 uS over the corners, two of three below 78 uS. In side runs of a patched copy ota_gm read 67.1 uS at tt, and the model bench read Gm 67.1 uS at tt and agreed with the transistors within 0.29%
    * - R23
      - A dummy whose gate, drain and source are not one net stays in the sign-off LVS as an extra device
      - Serious
@@ -168,13 +168,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Serious
      - The comparator's second stage drives a current-limited inverter and a Schmitt trigger of long devices, whose driver gives ``fire`` an edge of about 0.5 ns, and the hysteresis current is steered by the decided state, not by ``fire``
      - comp_block, own rows comparator_edge and comparator_edge_mismatch; linearity bench, own rows fire_single_edge and fire_single_edge_mismatch over every plateau and 20 samples
-     - See the results table of the README for the figures of the signed-off run
+     - See the results table of the datasheet for the figures of the signed-off run
    * - R27
      - The request reached the run latch as a runt because it emptied ``spent`` and reset the hold-off before ``run`` flipped, so each packet waited a whole hold-off and the intervals alternated
      - Serious
      - ``ph1`` opens from ``run_b`` itself, so everything that clears the request follows the latch's own transition
      - phase_block, own rows phase_trip_to_dump at every corner and phase_trip_to_dump_mismatch over 20 samples at tt, one request rising over 100 ns
-     - See the results table of the README for the figures of the signed-off run
+     - See the results table of the datasheet for the figures of the signed-off run
    * - R28
      - A very good virtual ground figure of 0.05 mV was read by ``signoff sim`` as lacking its unit's prefix
      - Minor
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Fatal
      - The decision row stands first in the locked limits. The drawn leaves are simulated from sign-off's extraction with parallel fingers merged (``m`` and ``mult`` both equal to the finger count, junction areas summed net by net, every capacitor kept). The supply bench and the 100 nA plateaus run at a 100 ns maximum step. A whole ``signoff run`` must stay within 200 thread minutes on a machine where the function bench of the first cut at tt takes 184 s, scaled by that reference on any other machine
      - ``make merged``, which fails unless every net's capacitance and every device group's width, junction area and perimeter equal the extraction's, and its tests in tests/test_merge.py; the CPU table of the README, from a whole ``.ci/run``
-     - Not met: 126.7 thread minutes in the run named in the README's CPU time against 114.5 on that machine, with eight runs at once, and 161.3 in an earlier run of the same circuit. The decision row runs first, and the merged leaves and the longer steps are in. signoff/pending lists it as cpu_budget
+     - Not met: 139.8 thread minutes in the run named in the README's CPU time against 102.0 on that machine, with eight runs at once, of which the model, flow and logic benches take 7.0. The decision row runs first, and the merged leaves and the longer steps are in. signoff/pending lists it as cpu_budget
    * - R30
      - Every bench feeds ``iin`` from an ideal current with a 10 V output coefficient and 0.5 pF, and the loop leans on that capacitance. With 0.1 pF the phase margin with Cp off falls to 53.2 degrees at ff_hot and the virtual ground error rises to 7.39 mV at ss_cold. The same source drives ``iin`` to 10.7 V at power-up
      - Serious

@@ -61,7 +61,7 @@ def supply_plot(figures, name, output):
     for corner in CORNERS:
         axes.semilogx(currents, [figures[corner][f"idd_{label}_ua"] for label in LABELS], "o-",
                       color=COLOURS[corner], label=corner)
-    axes.axhline(12, color="0.5", linestyle="--", linewidth=1)
+    axes.axhline(12, color="0.5", linestyle="--", linewidth=1, label="limit, tt only")
     axes.set_xlabel("input current (A)")
     axes.set_ylabel("supply current (uA)")
     axes.grid(True, which="both", alpha=0.3)
@@ -116,23 +116,26 @@ def model_plot(folder, figures, name, output):
 
 
 def decision_plot(folder, name, output):
-    rows = read_csv(folder / "model_decisions.csv")
+    rows = [row for row in read_csv(folder / "model_decisions.csv") if row["corner"] == "tt"]
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        for current, style in (("1e-08", "-"), ("1e-06", "--")):
-            for sign, marker in ((1, "^"), (-1, "v")):
-                chosen = [row for row in rows if row["corner"] == corner and row["current_a"] == current
-                          and np.sign(float(row["step"])) == sign]
-                steps = [abs(float(row["step"])) * 100 for row in chosen]
-                errors = [float(row["error_pct"]) for row in chosen]
-                label = f"{corner}, {float(current) * 1e9:g} nA, {'up' if sign > 0 else 'down'}"
-                axes.plot(steps, errors, style, marker=marker, color=COLOURS[corner], label=label, markersize=4)
+    for current, colour in (("1e-08", "tab:blue"), ("1e-06", "tab:orange")):
+        for sign, marker, style in ((1, "^", "-"), (-1, "v", "--")):
+            chosen = [row for row in rows if row["current_a"] == current and np.sign(float(row["step"])) == sign]
+            steps = [abs(float(row["step"])) * 100 for row in chosen]
+            errors = [float(row["error_pct"]) for row in chosen]
+            label = f"{float(current) * 1e9:g} nA, step {'up' if sign > 0 else 'down'}"
+            axes.plot(steps, errors, style, marker=marker, color=colour, label=label, markersize=4)
+
+    # no error in all the draws plots as zero, below the linear part of the axis
+    draws = int(rows[0]["draws"])
+    axes.set_yscale("symlog", linthresh=100 / draws)
     axes.axvline(1, color="0.5", linestyle=":", linewidth=1)
     axes.set_xlabel("input step (%)")
     axes.set_ylabel("decision error rate (%)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    save(figure, output / "model_decisions.png", f"Model decision error rate, windows of 256 counts, {name}")
+    axes.legend(fontsize=8)
+    save(figure, output / "model_decisions.png",
+         f"Model decision error rate at tt, windows of 256 counts, {draws} draws, {name}")
 
 
 def main(argv=None):

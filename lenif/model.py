@@ -93,6 +93,11 @@ def rate(current, p):
     return np.clip(linear, 0.0, 1 / p.busy_time)
 
 
+def saturation_current(p):
+    """Input at which the linear rate reaches 1 / t_busy."""
+    return (p.packet_charge - p.leakage * p.busy_time) / (p.busy_time - dead_time(p))
+
+
 # jitter, estimated from .noise
 
 def trip_jitter(current, p):

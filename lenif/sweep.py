@@ -161,9 +161,9 @@ def main(argv=None):
         currents, rates, residuals, line = sweeps[corner]
         inside = (currents >= DECADES[0]) & (currents <= DECADES[-1])
         worst = measure.worst(residuals[inside])
-        saturated = currents[rates >= 1 / parameters[corner].busy_time]
-        onset = f"saturates from {saturated[0] * 1e6:.3g} uA" if len(saturated) else "does not saturate"
-        print(f"{corner}: gain {line.slope * 1e-12:.4f} kHz/nA, worst residual from 1 nA to 1 uA {worst:+.3f} %, {onset}")
+        onset = model.saturation_current(parameters[corner])
+        print(f"{corner}: gain {line.slope * 1e-12:.4f} kHz/nA, worst residual from 1 nA to 1 uA {worst:+.3f} %, "
+              f"saturates from {onset * 1e6:.3g} uA")
     for current, transistor, expected, error in spots:
         print(f"tt {current * 1e9:g} nA: transistors {transistor / 1e3:.4f} kHz, model {expected / 1e3:.4f} kHz, {error:+.3f} %")
     return 0

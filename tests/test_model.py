@@ -39,6 +39,14 @@ def test_rate_saturates_at_the_busy_time():
     assert model.rate(1e-6, TYPICAL) < 2.5e6
 
 
+def test_saturation_current_meets_the_busy_time():
+    # 500 fC over 400 ns less the 10 ns dead time
+    onset = model.saturation_current(TYPICAL)
+    assert onset == pytest.approx(500e-15 / 390e-9)
+    assert model.rate(onset * 0.999, TYPICAL) < 2.5e6
+    assert model.rate(onset * 1.001, TYPICAL) == pytest.approx(2.5e6)
+
+
 def test_trip_jitter_follows_the_slope():
     noisy = dataclasses.replace(TYPICAL, trip_noise=100e-6)
     # 100 uV at 1 uA / 8 pF = 0.125 V/us is 0.8 ns

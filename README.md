@@ -105,74 +105,49 @@ lenif_counter counts the packets of `pulse` in back-to-back windows of `window` 
 
 The reference time-stamps each rising edge of `pulse`. The packet is taken into the first synchroniser stage at the first `clk` edge after it, into the second at the next edge, and into the window of the edge after that. Counting starts at the third edge after `rst_n` rises. Pulse edges are kept 1 ns from every `clk` edge, so the simulation has no race at the first stage. The first decision after reset has its count checked and its `rise` left out.
 
-The pulse rates come from `stimulus_rates()` in benches/logic.py, the ideal rates of 1 nA, 10 nA, 100 nA, 1 uA and 1.3 uA at 0.5 pC. Each rate runs six windows (two at the rate, then +4 %, -4 %, +1 % and -1 %) with periods spread by 5 % from a fixed-seed generator and widths of 150 ns to 250 ns. `clk` is 100 kHz for 2 kHz and 20 kHz and 10 MHz above, and the window is 500 or 5000 periods for about 100 counts. Three more cases at 10 MHz follow: four windows of 500 periods with exactly 100 pulses each, twelve windows of 3 periods, and three of 65535 periods at 2.6 MHz.
+The pulse rates come from `stimulus_rates()` in benches/logic.py, the model's rates at tt (doc/model_parameters.csv, see Model) at 1 nA, 10 nA, 100 nA, 1 uA and 2 uA, the last at the busy-time limit of 2.96 MHz. Each rate runs six windows (two at the rate, then +4 %, -4 %, +1 % and -1 %) with periods spread by 5 % from a fixed-seed generator and widths of 150 ns to 250 ns. `clk` is 100 kHz for the two lowest rates and 10 MHz above, and the window is 500 or 5000 periods for about 100 counts. Three more cases at 10 MHz follow: four windows of 500 periods with exactly 100 pulses each, twelve windows of 3 periods, and three of 65535 periods at the busy-time limit.
 
-The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. A `signoff sim` of it at tt gave 0 failures in 458408 checks over 49 windows (18 rising, 17 falling and 6 equal) and 551 checks of the reset test, in 6 s.
+The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. In the `.ci/run` of commit e7712a8 it gave 0 failures in 458408 checks, over 49 windows (15 rising, 13 falling and 13 equal) and 551 checks of the reset test, in 6 s.
 
-The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 17 failures with it.
+The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 22 failures with it in the same run.
+
+## Model
+
+lenif/model.py gives the rate as
+
+```
+f = (Iin + I_leak) / (Q0 + Cp Iin / Gm),   at most 1 / t_busy
+```
+
+Q0 is the packet charge at zero input, and Cp Iin / Gm the growth of each packet by the OTA's tracking error, a dead time Cp / Gm in every period. I_leak is the current that the circuit itself puts into the virtual ground. The model bench (benches/model.py) takes every parameter from block runs at the corner, on the netlists of the other benches, and then runs the whole oscillator at 100 nA for about 16 intervals after lock. It prints `model.agreement_pct`, the model's rate against the transistors' as a magnitude, and `model.agreement_signed_pct` with its sign.
+
+| Parameter | Block run |
+|---|---|
+| Q0, Cp, Cint | Bias, integrator, comparator as load, phase generator and packet cell in closed loop with no input current, on four requests 2 us apart. The charge through a 0 V source into the packet cell over each whole cycle, over the swing of `cp` during the dump, and over the step of `vint`, the first packet left out |
+| Gm, DC gain | The OTA open loop with its output held, at 100 Hz |
+| I_leak | The idle integrator and packet cell with `iin` held at `vref` through 100 Ohm, operating point |
+| t_busy | The phase generator on a held request, mean period of `ph1` |
+| Comparator delay | `vint` falling through `vth` at the slope of 1 uA on 8.14 pF from 10 kOhm, to `fire` at `vdd`/2 |
+| Trip noise, packet noise | .noise, below |
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from .noise at fixed operating points, run with the Sparse solver (lenif/noise.py). The integrator deck holds the packet cell in its dump and reads the noise on `cp`, and between packets the noise at `vint`, from 1 Hz to 100 GHz. The comparator deck holds `vint` 1 mV above the falling trip and refers the first stage's output noise to its input. A third deck checks one res_high_po unit against 4kTR, because poly resistors that make no noise would leave the bias out of the estimate. The trip noise moves each trip by its value times Cint / Iin, and because integration never stops it does not add up over a window. The packet noise (the noise on `cp` when the dump ends and kT/C of the precharge) adds up from packet to packet. The period jitter is sqrt(2 sigma_t^2 + (sigma_Q / Iin)^2), where sigma_t is the trip's and sigma_Q the packet's.
+
+The decision error rate is drawn from a fixed seed over 200000 start phases. The packet phase walks by the packet noise over two windows of 256 reference periods, and each window boundary moves by the trip noise. A step up is decided wrongly when the second count is not above the first, and a step down when it is above. The model bench prints the worst of +1 % and -1 % at 10 nA and at 1 uA as `model.decision_error_pct`.
+
+`make model` runs the model bench at the three corners, at tt with transistor spot checks at 3 nA, 30 nA and 300 nA, and lenif/sweep.py writes the fine sweep from 300 pA to 1.6 uA at 40 points a decade, the spot checks and the decision error rate for steps of 0.1 % to 2 % into doc/model_*.csv. The datasheet gives the figures.
+
+The planted fault tests/faults/long_bias_resistor.patch draws the bias cell's resistor 1.5 times too long, which lowers Gm by a third. In `signoff sim` of a patched copy it fails ota_gm at tt (67.1 uS) and ss_cold (55.2 uS) and meets it at ff_hot (82.7 uS), and the model bench at tt reads `gm_us` 67.1 and Q0 535.9 fC against 99.8 uS and 516.2 fC, and still agrees with the transistors within 0.29 %. The bias cell is not drawn, so its patched schematic is what every bench simulates.
 
 ## Results
 
-Every row below is judged with the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas. Estimated wire loads stand for the routes between leaves. The figures come from the `signoff run signoff/lenif.toml` of one `.ci/run` in a clean clone of commit eb72903 with an empty HOME, and the bench figures from the same run's logs. Later commits change only documents, signoff/pending and the benches' `minutes`, and the `.ci/run` of commit 08ecf09 gave the same values to the last digit. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors. `signoff` labels every row "on the schematic" because the configuration is of kind models, whatever the leaves' netlists.
+The datasheet, doc/datasheet.rst, gives every row at the three corners with its source and run, the model's parameters and noise estimate, and the plots. In the `.ci/run` of commit e7712a8 in a clean clone with an empty HOME, `signoff run signoff/lenif.toml` ended SIGNOFF PASS with every binding row met, and the stretch row linearity_stretch missed (1.220 % at tt against 0.5 %). `signoff run signoff/lenif_core.toml` ended SIGNOFF PASS. Every planted fault was caught in its run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| decision | at least 4 correct bits | 4 | 4 | 4 | met |
-| function_typical | rate ratio 9.5 to 10.5 | 9.817 |  |  | met |
-| function | rate ratio 9.5 to 10.5 | 9.817 | 9.814 | 9.832 | met |
-| linearity | at most 2 % | 1.220 % | 1.207 % | 1.123 % | met |
-| linearity_mismatch | at most 2 % over 20 samples at tt | 0.382 % to 1.444 % | | | met |
-| virtual_ground | at most 5 mV | 1.39 mV | 4.61 mV | 0.88 mV | met |
-| supply_step | at most 0.3 % | 0.182 % | 0.289 % | 0.173 % | met |
-| supply_current | at most 12 uA at tt | 11.24 uA |  |  | met |
-| ota_phase_margin | at least 55 degrees, Cp on and off | 71.1, 61.1 | 73.0, 61.9 | 69.7, 60.1 | met |
-| bias_startup | at most 20 us | 3.71 us | 6.59 us | 0.00 us | met |
-| linearity_stretch (stretch) | at most 0.5 % | 1.220 % | 1.207 % | 1.123 % | missed |
-| range_300p (stretch), at 70 C | at most 2 % | 0.161 % | 0.187 % | 0.131 % | met |
-| gain (reported) |  | 1.920 kHz/nA | 1.695 kHz/nA | 2.188 kHz/nA |  |
-
-| Own row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| interval_spread | at least 90 % | 99.62 % | 99.98 % | 99.87 % |
-| fire_single_edge | 0 | 0 | 0 | 0 |
-| unpaired_trips | 0 | 0 | 0 | 0 |
-| dump_settling | at most 0.1 % | 0.074 % | 0.057 % | 0.079 % |
-| supply_known_vpre | 0.27 % to 0.33 % | 0.305 % | 0.308 % | 0.299 % |
-| supply_known_vref | -0.33 % to -0.27 % | -0.317 % | -0.318 % | -0.325 % |
-| ota_gm | at least 78 uS | 99.8 uS | 82.6 uS | 122.8 uS |
-| ota_gain | at least 60 dB | 80.4 dB | 80.5 dB | 82.1 dB |
-| ota_large_signal | 0.7 to 1.9 | 0.883 | 0.749 | 1.099 |
-| comparator_hysteresis | 5 mV to 6 mV | 5.70 mV | 5.56 mV | 5.76 mV |
-| comparator_edge | at most 2 ns | 0.47 ns | 0.56 ns | 0.44 ns |
-| phase_gap | at least 10 ns | 18.3 ns | 23.1 ns | 14.0 ns |
-| phase_gap_after | at least 10 ns | 18.3 ns | 23.4 ns | 14.1 ns |
-| phase_busy | at most 440 ns | 339.1 ns | 436.2 ns | 255.8 ns |
-| phase_holdoff | at least 100 ns at ss_cold |  | 140.6 ns |  |
-| phase_trip_to_dump | at most 40 ns | 25.4 ns | 32.0 ns | 21.4 ns |
-| phase_vbn_kick | at most 5 mV | 1.31 mV | 0.86 mV | 3.01 mV |
-| fire_single_edge_mismatch | 0 over 20 samples | 0 to 0 | | |
-| comparator_hysteresis_mismatch | 2.5 mV to 9 mV over 20 samples | 5.34 mV to 5.89 mV | | |
-| comparator_edge_mismatch | at most 2 ns over 20 samples | 0.43 ns to 0.52 ns | | |
-| phase_trip_to_dump_mismatch | at most 40 ns over 20 samples | 23.6 ns to 28.1 ns | | |
-
-| Bench figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Rate at 100 nA and at 1 uA, kHz (function) | 193.24, 1897.0 | 170.71, 1675.3 | 220.03, 2163.3 |
-| Supply current at 1 uA, uA (function) | 11.24 | 8.57 | 15.99 |
-| Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity) | -175.2, 173 | -181.4, 232 | -167.7, 141 |
-| OTA quiescent current, uA (ota_block) | 7.92 | 5.96 | 11.16 |
-| Comparator release at 5 mV of overdrive, ns, and current, uA (comp_block) | 84.3, 0.81 | 85.0, 0.78 | 84.5, 0.87 |
-| Dump and hold-off, ns, and generator current at 2 MHz, uA (phase_block) | 194.6, 107.9, 1.26 | 249.1, 140.6, 1.02 | 147.3, 80.4, 1.98 |
-| Decision counts at 10 nA, reference, +4 %, -4 % (decide) | 97, 100, 96 | 85, 88, 85 | 109, 115, 109 |
-| Decision counts at 1 uA, reference, +4 %, -4 % (decide) | 95, 99, 94 | 83, 87, 84 | 108, 112, 108 |
-
-The project's own rows above hold block budgets and bench checks. The rates follow the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell (about 18 fF on `cp`, most of it metal4 over the bottom plate counted again by the extraction, see doc/design_notes.rst). The gain is reported and not bound. The decision windows are 500 `clk` periods, at 100 kHz for 10 nA and 10 MHz for 1 uA, and the -4 % step is taken from the +4 % level.
-
-The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5 % would need an OTA Gm of about 330 uS, which the supply row does not allow. The virtual ground at ss_cold and the supply step at ss_cold are the rows with the least room, 4.61 of 5 mV and 0.289 of 0.3 %.
-
-The figures moved as follows against the run of the drawn core with one instance a finger, whose table this one replaces. Merging the fingers alone, in a whole `signoff run` of commit f6c1adb, moved no row at a corner by more than 0.007 points of its percentage (the 300 pA stretch row at tt, 0.160 % to 0.166 %, and dump settling at tt, 0.048 % to 0.052 %), 0.01 mV of virtual ground or 0.05 degrees of phase margin, and the rate ratio by at most 0.01 %. The mismatch samples drew again, because each merged group takes one draw of the kit's mismatch term where each finger took its own, with the same spread; the range over 20 samples went from 0.480 % to 1.597 % to 0.405 % to 1.450 %. Drawing the OTA's end dummies on diffusions of their own then took the phantom 0.13 pF off `tail`. The virtual ground at ss_cold went from 4.93 mV to 4.61 mV, dump settling at ss_cold from 0.084 % to 0.057 % and at tt from 0.052 % to 0.074 %, and the OTA's large-signal ratio at ss_cold, read now at abstol 1e-12 in its bench, from 0.737 to 0.749. The 100 ns step of the supply bench and of the 100 nA plateaus moved no figure by more than 0.001 points (doc/design_notes.rst, CPU time).
-
-The planted fault no_startup, which removes the bias start-up branch, fails bias_startup at every corner.
+| Fault | Patch | Caught by |
+|---|---|---|
+| no_startup | The bias start-up branch removed | bias_startup, 1000 us at every corner |
+| long_bias_resistor | The bias resistor 1.5 times too long | ota_gm, 55.2 uS to 82.7 uS over the corners, two of three below 78 uS |
+| sync_stage_dropped | One stage of the counter's synchroniser dropped | logic_bench, 22 failures |
+| cint_unit_open | Cint's bottom-plate wiring one column short | LVS of lenif_cint, in signoff/lenif_core.toml |
 
 Side runs outside CI, with `signoff sim` on the schematic of the landed first cut (doc/design_review.rst names them): the function bench with a 1.04 uA plateau at the ss process with low resistors and capacitors, 0 C and 1.62 V gave 2251.5 kHz with intervals of 444.0 ns to 444.3 ns and one trip for each packet, and at ss_cold 1769.9 kHz with intervals of 564.8 ns to 565.2 ns. They were not run again on the drawn core.
 
@@ -206,20 +181,23 @@ The worst setup path is the synchroniser's bounded crossing. A run takes 1.6 min
 
 ## CPU time
 
-Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` of commit 08ecf09 in a clean clone with an empty HOME, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 105 s on this machine just after that run and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 114.5 thread minutes here.
+Each run of a bench is one ngspice thread, and the decision bench runs its two halves one after the other. The flow runs OpenROAD on two threads and is counted twice. The table gives the thread time of each bench over its corners and samples in the `signoff run` of the `.ci/run` of commit e7712a8 in a clean clone with an empty HOME, read from the first and last file times of each run's folder, with nothing else running on the eight cores. The speed of a machine is given by the function bench of commit 6d9ef9d (the landed first cut, on its schematic) at tt, run alone. It took 93.8 s on this machine just after that run and 184 s on the slowest machine met, so the budget of 200 thread minutes there is 102.0 thread minutes here.
 
 | Bench | Runs | Thread minutes | Longest run, minutes |
 |---|---|---|---|
-| linearity | 3 corners and 20 mismatch samples | 52.6 | 2.5 |
-| decide | 3 corners, two halves each | 42.1 | 15.9 |
-| range | 3 corners at 70 C | 8.7 | 3.2 |
-| phase_block, comp_block | 3 corners and 20 samples each | 8.3 | 0.3 |
-| supply | 3 corners, each also with two reference steps | 7.4 | 0.9 |
-| function | 3 corners | 4.8 | 1.7 |
-| startup, dump_block, ota, ota_block | 3 corners each | 2.7 | 0.9 |
-| Sum | | 126.7 | |
+| linearity | 3 corners and 20 mismatch samples | 56.5 | 2.7 |
+| decide | 3 corners, two halves each | 45.1 | 16.8 |
+| range | 3 corners at 70 C | 8.6 | 3.1 |
+| phase_block, comp_block | 3 corners and 20 samples each | 7.9 | 0.3 |
+| supply | 3 corners, each also with two reference steps | 7.5 | 0.9 |
+| function | 3 corners | 4.1 | 1.5 |
+| model | 3 corners | 3.7 | 1.4 |
+| flow | once, two threads | 3.2 | 1.6 |
+| startup, dump_block, ota, ota_block | 3 corners each | 3.1 | 1.0 |
+| logic | once | 0.1 | 0.1 |
+| Sum | | 139.8 | |
 
-The whole `signoff run signoff/lenif.toml` took 16.2 minutes of wall time and the whole `.ci/run` 16.7 minutes. The sum misses the budget by 11 %, and the budget is listed in signoff/pending. The same machine varies: an earlier `.ci/run` of commit eb72903, with the same figures to the last digit, took 161.3 thread minutes and 21.2 minutes, where the reference had taken 110 s. A two-core machine of this speed would finish in about 65 minutes, and one of the slowest kind met in about 111 minutes, near CI's 120.
+The whole `signoff run signoff/lenif.toml` took 17.4 minutes of wall time and the whole `.ci/run` 18.3 minutes. The sum misses the budget by 37 %, and the budget is listed in signoff/pending. The model, flow and logic benches add 7.0 thread minutes. The other benches, with the same circuit and figures, took 132.8 thread minutes here, against 126.7 and 161.3 in the `.ci/run` of commits 08ecf09 and eb72903, where the reference had taken 105 s and 110 s. At the reference's ratio a two-core machine of the slowest kind met would take about 137 minutes, past CI's 120, and one of this machine's speed about 70 minutes.
 
 Three changes were tried against the budget, each checked against a finer step or a tighter tolerance:
 1. The drawn leaves are simulated from their merged extraction (see Layout). The function bench at tt took 202 s with one instance a finger (commit 4c761c2) and 103 s merged (commit eb72903), the two run side by side. A whole `signoff run` of commit f6c1adb, with six runs at once and side runs beside it, took 143.1 thread minutes.
@@ -235,7 +213,7 @@ The bench set was cut earlier as follows, each change checked against a run at h
 - The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
 - Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
 
-Each bench's `minutes` is three times its longest run in the run of eb72903, scaled to the slowest machine by the reference (184 s over 110 s).
+Each bench's `minutes` is at least three times its longest run in the run of e7712a8, scaled to the slowest machine by the reference (184 s over 93.8 s).
 
 ## Commands
 
@@ -249,9 +227,11 @@ Each bench's `minutes` is three times its longest run in the run of eb72903, sca
 | `make flow` | Runs the stock OpenROAD flow on the counter into build/flow and prints its violations and worst slacks |
 | `make test` | Python tests, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `python3 benches/logic.py` | Runs the counter's testbench and reset test in Icarus in build/logic and prints their failures |
+| `make model` | Runs the model bench at the three corners into build/model, with spot checks at tt, and writes the fine sweep, spot checks and decision error rates into doc/model_*.csv |
+| `python3 doc/plots.py RUN --name NAME --model-name NAME` | Makes the datasheet's plots in doc/ from a run's build/signoff/lenif/spec folder and the model's tables, with matplotlib (`python3 -m pip install matplotlib`) |
 
 `.ci/run` installs the Python packages that the tests import, checks that the tools it runs are there, and runs `make test`.
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF OPEN, because the model's fine sweep is not recorded yet. signoff/pending also lists the CPU budget of a whole run, which is missed (see CPU time).
+The project needs the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met yet. signoff/lenif_core.toml, the drawn core, ends SIGNOFF PASS. signoff/lenif.toml ends SIGNOFF PASS too. signoff/pending lists the CPU budget of a whole run, which is missed (see CPU time) and which no sign-off check judges.

@@ -89,15 +89,7 @@ def request_times():
 
 
 def fill(name, settings, **fields):
-    common = {
-        "corner": settings["corner"],
-        "header": settings["header"],
-        "netlist": settings["netlist"],
-        "root": settings["root"],
-        "seed": ngspice.seed_line(settings),
-        "vdd": f"{settings['vdd']:g}",
-    }
-    return Template((BENCHES / f"{name}.sp").read_text()).substitute(common, **fields)
+    return Template((BENCHES / f"{name}.sp").read_text()).substitute(ngspice.deck_fields(settings), **fields)
 
 
 # ota: Gm, gain and leakage

@@ -62,6 +62,18 @@ def seed_line(settings):
     return ""
 
 
+def deck_fields(settings):
+    """Template fields that every deck of a command bench takes from its corner."""
+    return {
+        "corner": settings["corner"],
+        "header": settings["header"],
+        "netlist": settings["netlist"],
+        "root": settings["root"],
+        "seed": seed_line(settings),
+        "vdd": f"{settings['vdd']:g}",
+    }
+
+
 def run(folder, name, text, errors=log_errors):
     """Run one deck in its own folder on one thread; the log's text, or why it failed."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -208,16 +208,7 @@ def read_run(folder, deck, start=START, stop=STOP, points=POINTS, seconds=0.0):
 
 
 def deck_text(deck, settings, **fields):
-    values = {
-        "corner": settings["corner"],
-        "header": settings["header"],
-        "netlist": settings["netlist"],
-        "root": settings["root"],
-        "vdd": f"{settings['vdd']:g}",
-        "points": POINTS,
-        "start": f"{START:g}",
-        "stop": f"{STOP:g}",
-    }
+    values = ngspice.deck_fields(settings) | {"points": POINTS, "start": f"{START:g}", "stop": f"{STOP:g}"}
     values.update(fields)
     return Template((BENCHES / deck.template).read_text()).substitute(values)
 

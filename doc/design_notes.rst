@@ -166,6 +166,8 @@ Slow settling inside the lock tolerance
 Model
 -----
 
+Figures in this section come from ``signoff sim`` of the model bench at the named corner, with the drawn leaves extracted and the others on their schematics.
+
 Comparator delay ramp that missed the threshold
    The first timing deck of the model bench ramped ``vint`` from 0.95 V to 0.85 V, around the 0.914 V of ``vth`` at tt. ``vth`` reads 1.004 V at ss_cold and 0.789 V at ff_hot, so the ramp never crossed it there and the bench found no trip. The ramp now runs from 1.1 V to 0.7 V at the 1 uA slope of 8.14 pF, 3.2 us, and the bench fails unless it sees exactly one trip and one crossing of ``vth``.
 

@@ -136,7 +136,7 @@ The decision error rate is drawn from a fixed seed over 200000 start phases. The
 
 `make model` runs the model bench at the three corners, at tt with transistor spot checks at 3 nA, 30 nA and 300 nA, and lenif/sweep.py writes the fine sweep from 300 pA to 1.6 uA at 40 points a decade, the spot checks and the decision error rate for steps of 0.1 % to 2 % into doc/model_*.csv. The datasheet gives the figures.
 
-The planted fault tests/faults/long_bias_resistor.patch draws the bias cell's resistor 1.5 times too long, which lowers Gm by a third. In `signoff sim` of a patched copy it fails ota_gm at tt (67.1 uS) and ss_cold (55.2 uS) and meets it at ff_hot (82.7 uS), and the model bench at tt reads `gm_us` 67.1 and Q0 535.9 fC against 99.8 uS and 516.2 fC, and still agrees with the transistors within 0.29 %. The bias cell is not drawn, so its patched schematic is what every bench simulates.
+The planted fault tests/faults/long_bias_resistor.patch draws the bias cell's resistor 1.5 times too long, which lowers Gm by a third. In `signoff sim` of a patched copy, on the extracted core, it fails ota_gm at tt (67.1 uS) and ss_cold (55.2 uS) and meets it at ff_hot (82.7 uS), and the model bench at tt reads `gm_us` 67.1 and Q0 535.9 fC against 99.8 uS and 516.2 fC, and still agrees with the transistors within 0.29 %. The bias cell is not drawn, so its patched schematic is what every bench simulates.
 
 ## Results
 
@@ -168,6 +168,8 @@ The counter is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow
 | Threads | 2 (`NUM_CORES`) |
 
 The toggle level crosses from `pulse` into `clk` through the two-stage synchroniser, so its delay is bounded to 10 ns with clock latency ignored and it has no hold check. `rst_n` and `window` are false paths, because `rst_n` is released through its own synchroniser and `window` is set on pins and held while the counter runs. The flow's own timing repair after the clock tree is skipped, and flow/lenif_counter/post_cts.tcl repairs setup and hold (0.1 ns of hold margin) against the SDC read again with the tree's clocks propagated. flow/lenif_counter/corner_slack.tcl writes the worst setup and hold slack of each corner of the routed design, timed on its extracted parasitics, and the bench fails unless they agree with the flow's own worst slacks.
+
+The figures below are from the flow bench of the `.ci/run` of commit e7712a8, on the routed netlist with its extracted parasitics.
 
 | Figure | Value |
 |---|---|
@@ -213,7 +215,7 @@ The bench set was cut earlier as follows, each change checked against a run at h
 - The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
 - Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
 
-Each bench's `minutes` is at least three times its longest run in the run of e7712a8, scaled to the slowest machine by the reference (184 s over 93.8 s).
+Each bench's `minutes` is at least three times its longest run in the runs of e7712a8 and 51acf67, scaled to the slowest machine by the reference (184 s over 93.8 s).
 
 ## Commands
 

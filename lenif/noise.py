@@ -5,10 +5,7 @@ so every figure here comes from small-signal noise at an operating point that
 stands for one moment of the packet cycle, and is an estimate.
 """
 import math
-import os
 import re
-import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -96,7 +93,6 @@ class Run:
     figures: dict
     spectra: dict
     temperature: float
-    seconds: float
 
 
 @dataclass(frozen=True)
@@ -111,7 +107,6 @@ class Estimate:
     precharge_v: float
     precharge_model_v: float
     temperature: float
-    seconds: dict
 
 
 def band_power(frequency, power):
@@ -186,15 +181,16 @@ def read_temperature(text):
     return values.pop()
 
 
-def read_run(folder, deck, start=START, stop=STOP, points=POINTS, seconds=0.0):
+def read_run(folder, deck, start=START, stop=STOP, points=POINTS):
     folder = Path(folder)
+    log = folder / f"{deck.name}.log"
     try:
-        text = (folder / "ngspice.log").read_text(errors="replace")
+        text = log.read_text(errors="replace")
     except OSError as error:
-        raise MeasureError(f"{folder / 'ngspice.log'}: cannot read ({error.strerror})")
+        raise MeasureError(f"{log}: cannot read ({error.strerror})")
     errors = ngspice.log_errors(text)
     if errors:
-        raise MeasureError(f"ngspice failed ({errors[0][:160]}); see {folder / 'ngspice.log'}")
+        raise MeasureError(f"ngspice failed ({errors[0][:160]}); see {log}")
     figures = read_figures(text, deck.figures)
     spectra = {}
     for name in deck.spectra:
@@ -204,7 +200,7 @@ def read_run(folder, deck, start=START, stop=STOP, points=POINTS, seconds=0.0):
             raise MeasureError(
                 f"{name}: the spectrum integrates to {spectrum.rms:.4g} V, ngspice gives {printed:.4g} V")
         spectra[name] = spectrum
-    return Run(figures, spectra, read_temperature(text), seconds)
+    return Run(figures, spectra, read_temperature(text))
 
 
 def deck_text(deck, settings, **fields):
@@ -214,22 +210,11 @@ def deck_text(deck, settings, **fields):
 
 
 def simulate(deck, text, folder):
-    """One ngspice process on one thread in its own folder; the log is left there."""
+    """One ngspice process on one thread in its own folder, with no spectrum left from an older run."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for name in deck.spectra:
         (folder / f"{name}.txt").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    (folder / f"{deck.name}.sp").write_text(text)
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    begin = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment).returncode
-    seconds = time.monotonic() - begin
-    if code != 0:
-        raise MeasureError(f"ngspice exited with {code}; see {folder / 'ngspice.log'}")
-    return seconds
+    ngspice.run(folder, deck.name, text)
 
 
 def resistor_ratio(run):
@@ -294,7 +279,6 @@ def combine(ota, comparator, gain, resistor):
         precharge_v=precharge_v,
         precharge_model_v=ota.spectra["cp_precharge"].rms,
         temperature=ota.temperature,
-        seconds={"ota": ota.seconds, "comparator": comparator.seconds, "resistor": resistor.seconds},
     )
 
 
@@ -310,8 +294,8 @@ def estimate(settings):
     )
     for deck, fields, band in jobs:
         place = folder / deck.name
-        seconds = simulate(deck, deck_text(deck, settings, **fields), place)
-        runs[deck.name] = read_run(place, deck, *band, seconds=seconds)
+        simulate(deck, deck_text(deck, settings, **fields), place)
+        runs[deck.name] = read_run(place, deck, *band)
     ratio = resistor_ratio(runs[RESISTOR.name])
     if abs(ratio - 1) > RESISTOR_TOLERANCE:
         raise MeasureError(f"res_high_po gives {ratio:.3f} of 4kTR, so the kit's resistors do not make noise")

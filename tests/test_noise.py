@@ -43,7 +43,7 @@ def pole(level, corner):
 
 
 def run(spectra, temperature=27.0):
-    return noise.Run({}, spectra, temperature, 0.0)
+    return noise.Run({}, spectra, temperature)
 
 
 # integration
@@ -87,7 +87,7 @@ def test_resistor_run_reads_4ktr(resistor):
 
 
 def test_resistor_ratio_follows_the_resistance(resistor):
-    log = resistor / "ngspice.log"
+    log = resistor / "noise_resistor.log"
     log.write_text(log.read_text().replace("resistance_ohm = 100000", "resistance_ohm = 50000"))
     assert noise.resistor_ratio(read_resistor(resistor)) == pytest.approx(2.0, rel=1e-4)
 
@@ -115,28 +115,28 @@ def test_truncated_spectrum_fails(resistor):
 
 
 def test_spectrum_against_printed_total(resistor):
-    log = resistor / "ngspice.log"
+    log = resistor / "noise_resistor.log"
     log.write_text(log.read_text().replace("resistor_v = 1.28103e-06", "resistor_v = 2.56206e-06"))
     with pytest.raises(MeasureError, match="integrates"):
         read_resistor(resistor)
 
 
 def test_missing_figure_fails(resistor):
-    log = resistor / "ngspice.log"
+    log = resistor / "noise_resistor.log"
     log.write_text(log.read_text().replace("resistance_ohm = 100000\n", ""))
     with pytest.raises(MeasureError, match="no resistance_ohm"):
         read_resistor(resistor)
 
 
 def test_figure_printed_twice_fails(resistor):
-    log = resistor / "ngspice.log"
+    log = resistor / "noise_resistor.log"
     log.write_text(log.read_text() + "resistance_ohm = 100000\n")
     with pytest.raises(MeasureError, match="twice"):
         read_resistor(resistor)
 
 
 def test_failed_noise_run_fails(tmp_path):
-    shutil.copy(CASES / "noise_failed.log", tmp_path / "ngspice.log")
+    shutil.copy(CASES / "noise_failed.log", tmp_path / "noise_ota.log")
     with pytest.raises(MeasureError, match="ngspice failed"):
         noise.read_run(tmp_path, noise.OTA)
 
@@ -172,7 +172,7 @@ def test_packet_noise_adds_kt_over_c():
     resistor = noise.Run({"resistance_ohm": 1e5},
                          {"resistor": noise.Spectrum(noise.grid(10, 1e3, 10),
                                                      np.full(21, math.sqrt(4 * noise.BOLTZMANN * KELVIN * 1e5)))},
-                         27.0, 0.0)
+                         27.0)
     result = noise.combine(ota, comparator, gain, resistor)
 
     precharge = math.sqrt(noise.BOLTZMANN * KELVIN / 1e-12)

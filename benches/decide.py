@@ -3,7 +3,6 @@ import math
 import os
 import re
 import signal
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -139,14 +138,8 @@ def deck(half, settings):
         raise MeasureError(f"{half.label} half: the current ramps overlap each other")
     vdd = settings["vdd"]
     window_pins = ["vdd" if WINDOW >> bit & 1 else "vss" for bit in reversed(range(BITS))]
-    fields = {
+    fields = ngspice.deck_fields(settings) | {
         "label": half.label,
-        "corner": settings["corner"],
-        "header": settings["header"],
-        "netlist": settings["netlist"],
-        "root": settings["root"],
-        "seed": ngspice.seed_line(settings),
-        "vdd": f"{vdd:g}",
         "threshold": f"{vdd / 2:g}",
         "current": pairs(current_points(half, schedule)),
         "clock": f"{half.clock:g}",
@@ -198,29 +191,20 @@ def reversals(text):
 
 def simulate(settings):
     """Run the halves one after the other; give each its record and Icarus reversals, or why it failed."""
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     outcome = {}
     for half in HALVES:
         folder = settings["folder"] / f"decide_{half.label}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / RECORD).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text(ngspice.spiceinit())
-        (folder / "decide.sp").write_text(deck(half, settings))
-        with open(folder / "ngspice.log", "w") as log:
-            code = subprocess.run(
-                ["ngspice", "-b", "decide.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                stdin=subprocess.DEVNULL, env=dict(environment, SPICE_USERINIT_DIR=str(folder))).returncode
-
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        errors = log_errors(text)
-        if code != 0 or errors:
-            first = errors[0] if errors else f"exit code {code}"
-            outcome[half.label] = MeasureError(f"ngspice failed ({first[:160]}); see {folder / 'ngspice.log'}")
+        try:
+            text = ngspice.run(folder, "decide", deck(half, settings), errors=log_errors)
+        except MeasureError as error:
+            outcome[half.label] = error
             continue
         try:
             outcome[half.label] = (folder / RECORD, reversals(text))
         except MeasureError as error:
-            outcome[half.label] = MeasureError(f"{error}; see {folder / 'ngspice.log'}")
+            outcome[half.label] = MeasureError(f"{error}; see {folder / 'decide.log'}")
     return outcome
 
 

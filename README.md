@@ -199,7 +199,7 @@ Each run of a bench is one ngspice thread, and the decision bench runs its two h
 | logic | once | 0.1 | 0.1 |
 | Sum | | 139.8 | |
 
-The whole `signoff run signoff/lenif.toml` took 17.4 minutes of wall time and the whole `.ci/run` 18.3 minutes. The sum misses the budget by 37 %, and the budget is listed in signoff/pending. The model, flow and logic benches add 7.0 thread minutes. The other benches, with the same circuit and figures, took 132.8 thread minutes here, against 126.7 and 161.3 in the `.ci/run` of commits 08ecf09 and eb72903, where the reference had taken 105 s and 110 s. At the reference's ratio a two-core machine of the slowest kind met would take about 137 minutes, past CI's 120, and one of this machine's speed about 70 minutes. A later `.ci/run` of commit 51acf67, with the same values to the last digit, took 153.0 thread minutes (the flow counted twice) and 20.2 minutes.
+The whole `signoff run signoff/lenif.toml` took 17.4 minutes of wall time and the whole `.ci/run` 18.3 minutes. The sum misses the budget by 37 %, and the budget is listed in signoff/pending. The model, flow and logic benches add 7.0 thread minutes. The other benches, with the same circuit and figures, took 132.8 thread minutes here, against 126.7 and 161.3 in the `.ci/run` of commits 08ecf09 and eb72903, where the reference had taken 105 s and 110 s. At the reference's ratio a two-core machine of the slowest kind met would take about 137 minutes, past CI's 120, and one of this machine's speed about 70 minutes. Later `.ci/run`s of commits 51acf67 and 78dd07d, with the same values to the last digit, took 153.0 and 161.1 thread minutes (the flow counted twice) and 20.2 and 21.3 minutes.
 
 Three changes were tried against the budget, each checked against a finer step or a tighter tolerance:
 1. The drawn leaves are simulated from their merged extraction (see Layout). The function bench at tt took 202 s with one instance a finger (commit 4c761c2) and 103 s merged (commit eb72903), the two run side by side. A whole `signoff run` of commit f6c1adb, with six runs at once and side runs beside it, took 143.1 thread minutes.

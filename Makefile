@@ -14,7 +14,7 @@ LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all build layout merged render sim flow model test pytest signoff pending clean
+.PHONY: all build layout merged render sim flow model crossings test pytest signoff pending clean
 all: build
 
 build: $(NETLISTS) cosim layout merged
@@ -76,6 +76,11 @@ $(MODEL_RUNS)/ss_cold/spec/model/ss_cold/command.log: build
 
 $(MODEL_RUNS)/ff_hot/spec/model/ff_hot/command.log: build
 	signoff sim signoff/lenif.toml model --corner ff_hot --out $(MODEL_RUNS)/ff_hot
+
+# the supply bench at the slow crossing with low R and C, which no locked corner reaches;
+# its result is recorded in the README, so this runs by hand after the circuit changes
+crossings: build
+	signoff sim crossings/lenif_crossings.toml supply --corner ss_low_cold --out build/crossings
 
 # the stock OpenROAD flow into build/flow, then its violations and worst slacks
 flow:

@@ -275,16 +275,19 @@ def supply_step(time, stepped, edges, periods_after=4, intervals=MIN_INTERVALS):
     if abs(final - initial) < 1e-3:
         raise MeasureError(f"the stepped input does not step ({initial:.4g} V to {final:.4g} V)")
     direction = 1.0 if final > initial else -1.0
-    crossings = rising_edges(time, direction * (stepped - 0.5 * (initial + final)), 0.0)
-    step_time = float(crossings[0])
+    rising = direction * (stepped - initial) / (direction * (final - initial))
+    step_start = float(rising_edges(time, rising, 0.01)[0])
+    step_time = float(rising_edges(time, rising, 0.5)[0])
+    step_end = float(rising_edges(time, rising, 0.99)[0])
 
-    before = edges[edges < step_time]
+    # a pulse that the ramp has already moved belongs to neither window
+    before = edges[edges < step_start]
     if len(before) < intervals + 1:
         raise MeasureError(f"{len(before) - 1} pulse intervals before the supply step, {intervals} needed")
     before = before[-(intervals + 1):]
     rate_before = intervals / (before[-1] - before[0])
 
-    after = edges[edges >= step_time + periods_after / rate_before]
+    after = edges[edges >= step_end + periods_after / rate_before]
     if len(after) < intervals + 1:
         raise MeasureError(
             f"{max(len(after) - 1, 0)} pulse intervals after the supply step settles, {intervals} needed")

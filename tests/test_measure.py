@@ -334,6 +334,21 @@ def test_supply_after_window_waits_four_periods():
     assert step.window_end - 8 * 5e-6 * 1.003 >= 100e-6 + 4 * 5e-6 - 1e-12
 
 
+def test_supply_pulse_inside_the_ramp_is_left_out():
+    period, step_at = 5e-6, 100e-6
+    edges = list(3e-6 + period * np.arange(20))
+    edges = [edge for edge in edges if edge < step_at]
+    edges.append(step_at + 0.3e-6)
+    while len(edges) < 40:
+        edges.append(edges[-1] + period * 1.003)
+    time = np.array([0.0, step_at, step_at + 1e-6, edges[-1] + 1e-6])
+    vdd = np.array([1.8, 1.8, 1.9, 1.9])
+    step = measure.supply_step(time, vdd, np.array(edges))
+    assert step.rate_before == pytest.approx(200e3)
+    assert step.window_start < step_at
+    assert step.change_pct == pytest.approx(-0.30, abs=0.01)
+
+
 def test_supply_without_step_fails():
     edges, time, _ = supply_record(0.0)
     with pytest.raises(MeasureError, match="does not step"):

@@ -4,7 +4,7 @@ lenif dump block, packet charge against dump length at 1 uA
 .include spice/lenif_comp.spice
 
 * dump length of the phase generator at each corner, told apart by vdd
-.param dump_corner = {vdd < 1.7 ? 248.6n : (vdd > 1.9 ? 147.2n : 194.5n)}
+.param dump_corner = {vdd < 1.7 ? 275.2n : (vdd > 1.9 ? 201.7n : 238.4n)}
 .param dump_scale = 1
 .param dump = {dump_corner * dump_scale}
 .param gap = 18.7n

@@ -31,13 +31,14 @@ cpulse pulse vss 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save iset pulse vdd vref_ideal vpre_ideal
+save iset pulse vdd vref_ideal vpre_ideal xdut.ph1
 * a first cut at a 20 ns maximum step once started a trip 28 ns late, which moved an
 * eight-interval window by 0.07%. Behind the buffered fire edge a 100 ns step moves
 * each rate change by under 0.001 points against 10 ns at three corners and 50 ns at tt.
 tran 10n 140u 0 100n
 let step = v(vdd) + v(vref_ideal) + v(vpre_ideal)
-wrdata supply.txt iset pulse vdd step
+let ph1 = v(xdut.ph1)
+wrdata supply.txt iset pulse vdd step ph1
 rusage everything
 .endc
 .end

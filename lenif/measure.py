@@ -161,6 +161,19 @@ def count_between(edges, first, last):
     return int(np.count_nonzero((edges >= first) & (edges < last)))
 
 
+def extra_openings(openings, pulses):
+    """Openings of ph1 other than exactly one between each pulse and the next."""
+    pulses = np.asarray(pulses, dtype=float)
+    if len(pulses) < 2:
+        raise MeasureError(f"{len(pulses)} pulses, at least two needed to count ph1 openings between them")
+    openings = np.asarray(openings, dtype=float)
+    extra = 0
+    for first, last in zip(pulses[:-1], pulses[1:]):
+        found = int(np.count_nonzero((openings > first) & (openings <= last)))
+        extra += abs(found - 1)
+    return extra
+
+
 def plateaus(time, current, rtol=PLATEAU_RTOL):
     current = np.asarray(current, dtype=float)
     steady = np.abs(np.diff(current)) <= rtol * np.maximum(np.abs(current[:-1]), np.abs(current[1:]))

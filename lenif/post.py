@@ -176,9 +176,10 @@ def range_(folder, figures):
 
 
 def supply(folder, figures):
-    table = transient(folder, "supply", ["time", "iset", "pulse", "vdd", "step"])
+    table = transient(folder, "supply", ["time", "iset", "pulse", "vdd", "step", "ph1"])
     time = table["time"]
     edges = measure.rising_edges(time, table["pulse"], table["vdd"] / 2)
+    openings = measure.rising_edges(time, table["vdd"] - table["ph1"], table["vdd"] / 2)
     step = measure.supply_step(time, table["step"], edges)
 
     # both rate windows must sit on one steady input
@@ -193,6 +194,7 @@ def supply(folder, figures):
     figures.put("rate_after_khz", step.rate_after / 1e3)
     figures.put("rate_change_pct", abs(step.change_pct))
     figures.put("rate_change_signed_pct", step.change_pct)
+    figures.put("ph1_extra_openings", measure.extra_openings(openings, edges))
 
 
 def startup(folder, figures):

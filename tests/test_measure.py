@@ -447,3 +447,22 @@ def test_coarse_sweep_fails():
     loop = 1e5 / (1 + 1j * frequency / 100) ** 3
     with pytest.raises(MeasureError, match="unwrap"):
         measure.phase_margin(frequency, *injection_pair(loop))
+
+
+# ph1 openings between pulses
+
+def test_one_opening_a_packet_reads_zero():
+    pulses = np.arange(5) * 5e-6
+    assert measure.extra_openings(pulses - 20e-9, pulses) == 0
+
+
+def test_second_and_missing_openings_both_count():
+    pulses = np.arange(5) * 5e-6
+    openings = np.concatenate((pulses - 20e-9, [pulses[2] - 90e-9]))
+    assert measure.extra_openings(openings, pulses) == 1
+    assert measure.extra_openings(np.delete(pulses - 20e-9, 3), pulses) == 1
+
+
+def test_openings_need_two_pulses():
+    with pytest.raises(MeasureError, match="pulses"):
+        measure.extra_openings(np.array([1e-6]), np.array([2e-6]))

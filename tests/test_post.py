@@ -332,9 +332,11 @@ def test_supply(tmp_path, monkeypatch, capsys, change, vstep, reference):
         late = edges[-1] > step_at + 2 * period
         edges.append(edges[-1] + period * (1 + change if late else 1))
     points = {0.0: 0.0}
+    closed = {0.0: VDD}
     for edge in edges:
         points.update({edge - 1e-9: 0.0, edge + 1e-9: VDD, edge + 100e-9: VDD, edge + 102e-9: 0.0})
-    grid = np.unique(np.concatenate((list(points), [1e-6, 2e-6, step_at - 50e-9, step_at + 50e-9])))
+        closed.update({edge - 21e-9: VDD, edge - 19e-9: 0.0, edge + 120e-9: 0.0, edge + 122e-9: VDD})
+    grid = np.unique(np.concatenate((list(points), list(closed), [1e-6, 2e-6, step_at - 50e-9, step_at + 50e-9])))
     columns = {
         "time": grid,
         "iset": np.interp(grid, [0, 1e-6, 2e-6], [0, 0, 100e-9]),
@@ -342,6 +344,7 @@ def test_supply(tmp_path, monkeypatch, capsys, change, vstep, reference):
         "vdd": np.interp(grid, [step_at - 50e-9, step_at + 50e-9], [VDD, VDD + vstep]),
     }
     columns["step"] = columns["vdd"] + 0.8 + np.interp(grid, [step_at - 50e-9, step_at + 50e-9], [0, reference])
+    columns["ph1"] = on_grid(grid, closed)
     write_table(tmp_path / "supply.txt", columns)
     code, figures, err = run("supply", tmp_path, monkeypatch, capsys)
     assert code == 0, err
@@ -349,6 +352,47 @@ def test_supply(tmp_path, monkeypatch, capsys, change, vstep, reference):
     assert values["rate_before_khz"] == pytest.approx(200, rel=1e-5)
     assert values["rate_change_signed_pct"] == pytest.approx(-100 * change, abs=0.01)
     assert values["rate_change_pct"] == abs(values["rate_change_signed_pct"])
+    assert values["ph1_extra_openings"] == 0
+
+
+def supply_columns(openings=(), step_at=100e-6, period=5e-6):
+    edges = 3e-6 + period * np.arange(40)
+    points = {0.0: 0.0}
+    for edge in edges:
+        points.update({edge - 1e-9: 0.0, edge + 1e-9: VDD, edge + 100e-9: VDD, edge + 102e-9: 0.0})
+    closed = {0.0: VDD}
+    for start in openings:
+        closed.update({start - 1e-9: VDD, start + 1e-9: 0.0, start + 10e-9: 0.0, start + 12e-9: VDD})
+    grid = np.unique(np.concatenate((list(points), list(closed), [1e-6, 2e-6, step_at - 50e-9, step_at + 50e-9])))
+    vdd = np.interp(grid, [step_at - 50e-9, step_at + 50e-9], [VDD, VDD + 0.1])
+    return edges, {
+        "time": grid,
+        "iset": np.interp(grid, [0, 1e-6, 2e-6], [0, 0, 100e-9]),
+        "pulse": on_grid(grid, points),
+        "vdd": vdd,
+        "step": vdd + 0.8,
+        "ph1": on_grid(grid, closed),
+    }
+
+
+def test_supply_second_opening_is_counted(tmp_path, monkeypatch, capsys):
+    edges = 3e-6 + 5e-6 * np.arange(40)
+
+    # ph1 opens 20 ns before each pulse, and once more 60 ns before the tenth
+    _, columns = supply_columns(list(edges - 20e-9) + [edges[9] - 60e-9])
+    write_table(tmp_path / "supply.txt", columns)
+    code, figures, err = run("supply", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert dict(figures)["ph1_extra_openings"] == 1
+
+
+def test_supply_without_ph1_fails(tmp_path, monkeypatch, capsys):
+    _, columns = supply_columns()
+    del columns["ph1"]
+    write_table(tmp_path / "supply.txt", columns)
+    code, _, err = run("supply", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "ph1" in err
 
 
 # start-up

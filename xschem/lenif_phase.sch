@@ -310,7 +310,7 @@ C {lab_pin.sym} 620 1170 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 620 1230 0 0 {name=l222 lab=pulse}
 C {lab_pin.sym} 580 1200 0 0 {name=l223 lab=pulse_b}
 C {lab_pin.sym} 620 1200 0 0 {name=l224 lab=vdd}
-T {dump timer, 50 nA into a MIM cap from the opening of ph1} 0 1350 0 0 0.25 0.25 {}
+T {dump timer, 50 nA into MIM and gate oxide from the opening of ph1} 0 1350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP16 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 20 1470 0 0 {name=l226 lab=ramp}
@@ -322,10 +322,10 @@ C {lab_pin.sym} 220 1410 0 0 {name=l229 lab=ramp}
 C {lab_pin.sym} 220 1470 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 180 1440 0 0 {name=l231 lab=ph1}
 C {lab_pin.sym} 220 1440 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1440 0 0 {name=C1 W=4.1 L=4.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1440 0 0 {name=C1 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 1410 0 0 {name=l233 lab=ramp}
 C {lab_pin.sym} 400 1470 0 0 {name=l234 lab=vss}
-T {sets the dump time with the limit} 400 1485 0 0 0.12 0.12 {}
+T {MIM share of the ramp} 400 1485 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1440 0 0 {name=MP17 W=4 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1410 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 620 1470 0 0 {name=l236 lab=limit}
@@ -349,6 +349,18 @@ C {sky130_fd_pr/res_high_po.sym} 1400 1440 0 0 {name=R4 W=0.35 L=500 model=res_h
 C {lab_pin.sym} 1400 1410 0 0 {name=l248 lab=limit3}
 C {lab_pin.sym} 1400 1470 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 1380 1440 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1440 0 0 {name=MC1 W=2.2 L=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1410 0 0 {name=l2009 lab=vdd}
+C {lab_pin.sym} 1620 1470 0 0 {name=l2010 lab=vdd}
+C {lab_pin.sym} 1580 1440 0 0 {name=l2011 lab=ramp}
+C {lab_pin.sym} 1620 1440 0 0 {name=l2012 lab=vdd}
+T {inverted gate, most of the ramp. The loop's own capacitance is partly not MIM (source, wiring, devices),} 1600 1485 0 0 0.12 0.12 {}
+T {so an all-MIM ramp ended the dump early at low R and C} 1600 1500 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1440 0 0 {name=C4 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2200 1410 0 0 {name=l2013 lab=limit}
+C {lab_pin.sym} 2200 1470 0 0 {name=l2014 lab=vss}
+T {holds the limit when the tails switch. Left bare, it fell below the ramp as ph1 opened} 2200 1485 0 0 0.12 0.12 {}
+T {and ended the dump before it began} 2200 1500 0 0 0.12 0.12 {}
 T {comparator tail, steered by ph1} 0 1590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MP18 W=4 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l251 lab=vdd}
@@ -461,7 +473,7 @@ C {lab_pin.sym} 220 2190 0 0 {name=l328 lab=vss}
 C {lab_pin.sym} 180 2160 0 0 {name=l329 lab=ph1_b}
 C {lab_pin.sym} 220 2160 0 0 {name=l330 lab=vss}
 T {shunt reset, a series switch would dump its drain charge on the ramp} 200 2205 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2160 0 0 {name=C2 W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2160 0 0 {name=C2 W=1.9 L=1.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 2130 0 0 {name=l331 lab=hold}
 C {lab_pin.sym} 400 2190 0 0 {name=l332 lab=vss}
 T {sets the hold-off with the limit} 400 2205 0 0 0.12 0.12 {}

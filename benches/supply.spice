@@ -6,7 +6,8 @@ lenif supply step at 100 nA
 
 * the known-answer runs step a reference alone and hold the supply
 .param supply_share=1 vref_step=0 vpre_step=0
-.param step_at=60u
+* the window of eight intervals before the step must start after lock, about 26 us in at ff_hot
+.param step_at=70u
 
 vsupply vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 1u} {vdd + supply_share * vstep})
 vground vss 0 0
@@ -32,10 +33,9 @@ cpulse pulse vss 20f
 set wr_singlescale
 set wr_vecnames
 save iset pulse vdd vref_ideal vpre_ideal xdut.ph1
-* a first cut at a 20 ns maximum step once started a trip 28 ns late, which moved an
-* eight-interval window by 0.07%. Behind the buffered fire edge a 100 ns step moves
-* each rate change by under 0.001 points against 10 ns at three corners and 50 ns at tt.
-tran 10n 140u 0 100n
+* At a 100 ns maximum step a trip now and then came about 30 ns late with no later one
+* early, which moved an eight-interval window by up to 0.07%. At 10 ns none does.
+tran 10n 150u 0 10n
 let step = v(vdd) + v(vref_ideal) + v(vpre_ideal)
 let ph1 = v(xdut.ph1)
 wrdata supply.txt iset pulse vdd step ph1

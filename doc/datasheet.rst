@@ -84,7 +84,7 @@ Operating range
    * - Input current into ``iin``
      - 1 nA to 1 uA within 2% of reading, 300 pA at 70 C within 2% (stretch)
    * - Busy-time limit
-     - The rate saturates at 1 / t_busy, from about 1.38 uA of input at ss_cold, 1.57 uA at tt and 1.84 uA at ff_hot (model)
+     - The rate saturates at 1 / t_busy, from about 1.41 uA of input at ss_cold, 1.50 uA at tt and 1.62 uA at ff_hot (model)
    * - Input source
      - Every row is judged with the benches' source: a current with a 10 V output coefficient (a 1:100 PMOS copy with a 10 V Early voltage) and 0.5 pF on ``iin``
    * - ``vref``, ``vpre``
@@ -97,7 +97,7 @@ With no input there are no pulses. Leakage then walks the integrator to a rail, 
 Performance
 -----------
 
-Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.ci/run`` in a clean clone of commit e7712a8 with an empty HOME, or from that run's bench logs, except where a row names another run. In that run the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) are simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas, with estimated wire loads for the routes between leaves. The table calls this the extracted core. ``signoff`` labels every transistor row "on the schematic", because the configuration is of kind models, whatever the leaves' netlists. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors.
+Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.ci/run`` in a clean clone of commit 8f2cc04 with an empty HOME, or from that run's bench logs, except where a row names another run. The rows of the supply bench (supply_step, supply_step_fast_cold, supply_step_cold_low_supply, supply_known_vpre, supply_known_vref, ph1_single_opening and ph1_single_opening_fast_cold) come from ``signoff sim signoff/lenif.toml supply`` on the same circuit once the bench ran at a 10 ns maximum step. In that run the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) are simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas, with estimated wire loads for the routes between leaves. The table calls this the extracted core. ``signoff`` labels every transistor row "on the schematic", because the configuration is of kind models, whatever the leaves' netlists. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -116,39 +116,51 @@ Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.c
      - extracted core, counter RTL in d_cosim
    * - function_typical
      - rate ratio 9.5 to 10.5
-     - 9.817
+     - 9.795
      -
      -
      - extracted core
    * - function
      - rate ratio 9.5 to 10.5
-     - 9.817
-     - 9.814
-     - 9.832
+     - 9.795
+     - 9.784
+     - 9.828
      - extracted core
    * - linearity
      - at most 2 %
-     - 1.220 %
-     - 1.207 %
-     - 1.123 %
+     - 1.382 %
+     - 1.387 %
+     - 1.145 %
      - extracted core
    * - linearity_mismatch
      - at most 2 % over 20 samples at tt
-     - 0.382 % to 1.444 %
+     - 1.141 % to 1.530 %
      -
      -
      - extracted core
    * - virtual_ground
      - at most 5 mV
-     - 1.39 mV
-     - 4.61 mV
-     - 0.88 mV
+     - 1.41 mV
+     - 4.63 mV
+     - 0.87 mV
      - extracted core
    * - supply_step
-     - at most 0.3 %
-     - 0.182 %
-     - 0.289 %
-     - 0.173 %
+     - at most 0.3 %, +100 mV from 1.8 V at tt and from 1.62 V at ss_cold, -100 mV from 1.98 V at ff_hot
+     - 0.121 %
+     - 0.198 %
+     - 0.145 %
+     - extracted core
+   * - supply_step_fast_cold
+     - at most 0.3 %, -100 mV from 1.98 V at ff_hot's process, R and C and 0 C
+     -
+     -
+     - 0.129 %
+     - extracted core
+   * - supply_step_cold_low_supply
+     - at most 0.3 %, +100 mV from 1.62 V at 0 C, at tt's and ff_hot's process, R and C
+     - 0.148 %
+     -
+     - 0.116 %
      - extracted core
    * - supply_current
      - at most 12 uA at tt
@@ -163,16 +175,16 @@ Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.c
      - 69.7, 60.1
      - extracted core
    * - bias_startup
-     - at most 20 us
-     - 3.71 us
-     - 6.59 us
+     - at most 20 us after 10 us and 1 ms ramps from 0 V, to within 1% of the bias current
+     - 3.68 us
+     - 6.52 us
      - 0.00 us
      - schematic (lenif_bias)
    * - model_agreement
      - at most 1 %
-     - 0.054 %
-     - 0.107 %
-     - 0.0002 %
+     - 0.013 %
+     - 0.114 %
+     - 0.016 %
      - model against extracted core
    * - logic_bench
      - 0 failures
@@ -200,21 +212,21 @@ Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.c
      - routed counter
    * - linearity_stretch (stretch)
      - at most 0.5 %
-     - 1.220 %
-     - 1.207 %
-     - 1.123 %
+     - 1.382 %
+     - 1.387 %
+     - 1.145 %
      - extracted core, missed
    * - range_300p (stretch), at 70 C
      - at most 2 %
-     - 0.161 %
-     - 0.187 %
-     - 0.131 %
+     - 0.166 %
+     - 0.193 %
+     - 0.144 %
      - extracted core
    * - gain (reported)
      -
-     - 1.920 kHz/nA
-     - 1.695 kHz/nA
-     - 2.188 kHz/nA
+     - 1.922 kHz/nA
+     - 1.700 kHz/nA
+     - 2.186 kHz/nA
      - extracted core
    * - decision_error_rate (reported)
      -
@@ -223,7 +235,7 @@ Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.c
      - 0 %
      - model
 
-The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5% would need an OTA Gm of about 330 uS, which the supply row does not allow. The gain is reported and not bound, and follows the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell. The rows with the least room are the virtual ground at ss_cold (4.61 of 5 mV) and the supply step at ss_cold (0.289 of 0.3%). The counter's slack is timed on the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty at 20 MHz with a 5% derate, and the worst setup and hold figures come from the slow and the fast corner.
+The linearity error is the compression at 1 uA that the OTA's tracking error leaves, and it is negative at every corner. The stretch row of 0.5% would need an OTA Gm of about 330 uS, which the supply row does not allow. The gain is reported and not bound, and follows the packet charge, which moves with the MIM corner and with the stray of the drawn packet cell. The specification rows with the least room are the virtual ground at ss_cold (4.63 of 5 mV) and the linearity at ss_cold (1.387 of 2%). The supply step reads at most 0.198% in this table, at ss_cold, and 0.216% at the slow crossing with low R and C, which ``make crossings`` runs outside CI. Of the project's own rows, the busy time (426.0 of 440 ns) and the hold-off (104.5 ns against at least 100 ns) at ss_cold have the least room. The counter's slack is timed on the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty at 20 MHz with a 5% derate, and the worst setup and hold figures come from the slow and the fast corner.
 
 The block budgets are held by the project's own rows on the same run.
 
@@ -237,9 +249,9 @@ The block budgets are held by the project's own rows on the same run.
      - ff_hot
    * - interval_spread
      - at least 90 %
-     - 99.62 %
-     - 99.98 %
-     - 99.87 %
+     - 99.96 %
+     - 99.42 %
+     - 99.15 %
    * - fire_single_edge
      - 0
      - 0
@@ -255,21 +267,31 @@ The block budgets are held by the project's own rows on the same run.
      - 0
      - 0
      - 0
+   * - ph1_single_opening
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ph1_single_opening_fast_cold
+     - 0 at ff_hot's process, R and C and 0 C
+     -
+     -
+     - 0
    * - dump_settling
      - at most 0.1 %
-     - 0.074 %
-     - 0.057 %
-     - 0.079 %
+     - 0.027 %
+     - 0.056 %
+     - 0.003 %
    * - supply_known_vpre
      - 0.27 % to 0.33 %
+     - 0.303 %
+     - 0.304 %
      - 0.305 %
-     - 0.308 %
-     - 0.299 %
    * - supply_known_vref
      - -0.33 % to -0.27 %
      - -0.317 %
-     - -0.318 %
-     - -0.325 %
+     - -0.317 %
+     - -0.320 %
    * - ota_gm
      - at least 78 uS
      - 99.8 uS
@@ -307,39 +329,39 @@ The block budgets are held by the project's own rows on the same run.
      -
    * - phase_gap
      - at least 10 ns
-     - 18.3 ns
-     - 23.1 ns
-     - 14.0 ns
+     - 17.8 ns
+     - 22.5 ns
+     - 13.6 ns
    * - phase_gap_after
      - at least 10 ns
-     - 18.3 ns
-     - 23.4 ns
-     - 14.1 ns
+     - 18.8 ns
+     - 23.8 ns
+     - 14.6 ns
    * - phase_busy
      - at most 440 ns
-     - 339.1 ns
-     - 436.2 ns
-     - 255.8 ns
+     - 354.6 ns
+     - 426.0 ns
+     - 288.5 ns
    * - phase_holdoff
      - at least 100 ns at ss_cold
      -
-     - 140.6 ns
+     - 104.5 ns
      -
    * - phase_trip_to_dump
      - at most 40 ns
-     - 25.4 ns
-     - 32.0 ns
-     - 21.4 ns
+     - 24.9 ns
+     - 31.7 ns
+     - 21.2 ns
    * - phase_trip_to_dump_mismatch
      - at most 40 ns over 20 samples
-     - 23.6 ns to 28.1 ns
+     - 23.2 ns to 27.9 ns
      -
      -
    * - phase_vbn_kick
      - at most 5 mV
-     - 1.31 mV
-     - 0.86 mV
-     - 3.01 mV
+     - 1.76 mV
+     - 0.89 mV
+     - 3.57 mV
 
 .. list-table::
    :header-rows: 1
@@ -349,17 +371,17 @@ The block budgets are held by the project's own rows on the same run.
      - ss_cold
      - ff_hot
    * - Rate at 100 nA and at 1 uA, kHz (function)
-     - 193.24, 1897.0
-     - 170.71, 1675.3
-     - 220.03, 2163.3
+     - 193.54, 1895.8
+     - 171.42, 1677.2
+     - 219.88, 2160.9
    * - Supply current at 1 nA, 10 nA, 100 nA and 1 uA, uA (linearity)
      - 9.28, 9.30, 9.50, 11.24
      - 7.05, 7.07, 7.23, 8.57
-     - 13.31, 13.33, 13.60, 15.99
+     - 13.31, 13.33, 13.60, 15.96
    * - Deepest virtual ground dip at 1 uA, mV, and its return within 1 mV, ns (linearity)
-     - -175.2, 173
-     - -181.4, 232
-     - -167.7, 141
+     - -175.1, 230
+     - -181.4, 235
+     - -167.7, 192
    * - OTA quiescent current, uA (ota_block)
      - 7.92
      - 5.96
@@ -369,16 +391,16 @@ The block budgets are held by the project's own rows on the same run.
      - 85.0, 0.78
      - 84.5, 0.87
    * - Dump and hold-off, ns, and generator current at 2 MHz, uA (phase_block)
-     - 194.6, 107.9, 1.26
-     - 249.1, 140.6, 1.02
-     - 147.3, 80.4, 1.98
+     - 238.4, 79.6, 1.26
+     - 275.2, 104.5, 1.02
+     - 201.7, 58.7, 1.96
    * - Decision counts at 10 nA, reference, +4 %, -4 % (decide)
-     - 97, 100, 96
-     - 85, 88, 85
-     - 109, 115, 109
+     - 97, 101, 97
+     - 86, 88, 86
+     - 110, 114, 110
    * - Decision counts at 1 uA, reference, +4 %, -4 % (decide)
      - 95, 99, 94
-     - 83, 87, 84
+     - 84, 87, 83
      - 108, 112, 108
 
 The decision windows are 500 ``clk`` periods, at 100 kHz for 10 nA and 10 MHz for 1 uA, and the -4% step is taken from the +4% level.
@@ -396,9 +418,9 @@ The model's parameters come from the model bench's block runs at each corner, in
      - ss_cold
      - ff_hot
    * - Packet charge Q0, fC
-     - 516.2
-     - 583.7
-     - 453.7
+     - 515.5
+     - 581.6
+     - 454.1
    * - Packet capacitance Cp, pF
      - 1.038
      - 1.165
@@ -420,31 +442,31 @@ The model's parameters come from the model bench's block runs at each corner, in
      - -1.95
      - -3.85
    * - Busy time, ns
-     - 338.3
-     - 435.8
-     - 254.7
+     - 353.8
+     - 425.5
+     - 287.7
    * - Comparator delay at the 1 uA slope, ns
      - 99.8
      - 115.9
      - 85.5
    * - Rate at 100 nA, transistors and model, kHz
-     - 193.234, 193.338
-     - 170.710, 170.891
-     - 220.022, 220.022
+     - 193.55, 193.58
+     - 171.31, 171.51
+     - 219.87, 219.83
    * - Model against transistors at 100 nA
-     - +0.054 %
-     - +0.107 %
-     - -0.0002 %
+     - +0.013 %
+     - +0.114 %
+     - -0.016 %
    * - Worst model residual from 1 nA to 1 uA
-     - -1.195 %
-     - -1.430 %
-     - -0.981 %
+     - -1.196 %
+     - -1.435 %
+     - -0.980 %
    * - Input where the rate saturates
-     - 1.57 uA
-     - 1.38 uA
-     - 1.84 uA
+     - 1.50 uA
+     - 1.41 uA
+     - 1.62 uA
 
-The transistor spot checks of the whole circuit at tt, off the decade points, read 5.7975, 58.024 and 577.45 kHz at 3 nA, 30 nA and 300 nA, and the model gives +0.178%, +0.098% and +0.043% more.
+The transistor spot checks of the whole circuit at tt, off the decade points, read 5.8158, 58.155 and 577.96 kHz at 3 nA, 30 nA and 300 nA, and the model differs from them by -0.013%, -0.003% and +0.079%.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are estimates from .noise at fixed operating points of the blocks. The comparator's figure is integrated over its first stage's whole band and is an upper bound.
 
@@ -477,7 +499,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 1.000
    * - Period jitter at 10 nA and 1 uA, % of the period
      - 1.47, 1.44
-     - 1.33, 1.30
+     - 1.34, 1.31
      - 1.92, 1.89
    * - Decision error rate, +1 % and -1 % at 256 counts, 10 nA and 1 uA
      - 0 in 200000
@@ -503,11 +525,11 @@ Plots
 
 .. figure:: model_sweep.png
 
-   Model error of reading against the line fitted at the decade points from 300 pA to 1.6 uA (``make model`` at 667400b), with the transistor points of the ``.ci/run`` of e7712a8. The model runs past the busy-time limit at the top.
+   Model error of reading against the line fitted at the decade points from 300 pA to 1.6 uA (``make model`` at 8f2cc04), with the transistor points of the ``.ci/run`` of e7712a8. The model runs past the busy-time limit at the top.
 
 .. figure:: model_decisions.png
 
-   Model decision error rate at tt for steps up and down at windows of 256 counts, 200000 draws from a fixed seed (``make model`` at 667400b). No error in all draws plots as zero.
+   Model decision error rate at tt for steps up and down at windows of 256 counts, 200000 draws from a fixed seed (``make model`` at 8f2cc04). No error in all draws plots as zero.
 
 Drawn leaves
 ------------

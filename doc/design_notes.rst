@@ -98,7 +98,7 @@ Gap stretched by a long-channel load
 
 Resistor self-capacitance in the dump timer
    res_high_po of W = 0.35 um carries about 0.14 fF per um of its own capacitance to the substrate, against about 0.97 kOhm per um. A line of several MOhm therefore holds 0.3 pF to 1 pF of its own, whose charge costs C V f on every packet. A 2.8 MOhm line cost about 0.7 uA at 2 MHz, so the timer does not fit its 0.2 uA budget as drawn.
-   The dump is now timed by one 50 nA bias finger charging a MIM ramp capacitor against a static ``limit`` made by 100 nA through a res_high_po line matched to the bias resistor, so the time goes as R C and the line no longer swings.
+   The dump is now timed by one 50 nA bias finger charging a ramp of MIM and gate oxide (see "Dump that ends early at low R and C") against a static ``limit`` made by 100 nA through a res_high_po line matched to the bias resistor, so the time goes as R C and the line no longer swings.
 
 Timer comparator rearm fight
    After a trip the first stage of the timer comparator stayed high while the rearm device pulled the gain stage up, and the two fought for tens of nanoseconds (0.69 uA in that group). An nfet gated by ``ph1`` now clears the first-stage output when ``ph1`` closes, and the group draws 0.16 uA.
@@ -130,6 +130,18 @@ Dump length moves the rate
 Packet charge short of its drawn value
    Before the fold clamps the dump ended 8.7 mV short of its settled level at tt, so each packet took 498 fC instead of the 507 fC of a settled dump. With the clamps the rate at tt fell by 2.4% at both 100 nA and 1 uA.
 
+Dump that ends early at low R and C
+   The supply step read 1.166% at ff, 0 C, 1.98 V to 1.88 V, 0.585% at ff and 0.405% at tt, 0 C, 1.62 V to 1.72 V, and 0.774% at ss with low R and C, 0 C, 1.62 V to 1.72 V, against 0.3%. The dump timer then charged a 4.1 um MIM unit, so its time went as R C in full (124 ns of dump at the slow crossing against 249 ns at ss_cold, from ``pulse``), while the loop's time constant also holds capacitance that is not MIM: the source, wiring and device capacitance on ``iin`` and ``vint``, and the small unit's width offset stretches the MIM corner further. At low R and C and at 0 C ``iin`` was still 4 mV to 19 mV from its settled level when the dump ended, and that residual moved with the supply. Three attempts, read with the supply bench at the failing cases and the phase block bench at the three corners:
+
+   1. A 4.7 um MIM unit, in a side run of a copy, took the two ff, 0 C steps to -0.04% and +0.14% and the slow crossing to +0.29%, but at the same hold-off it would have taken the busy time at ss_cold to about 510 ns against 440 ns.
+   2. A 2.9 um MIM unit beside a 1.7 um square pfet_01v8 held in inversion (gate on ``ramp``, the rest on ``vdd``), with the hold-off capacitor at 2.0 um and a 6 um MIM unit on ``limit``: 0.255% and -0.165% at ff, 0 C, 0.272% at tt, 0 C, 1.62 V, and 0.542% at the slow crossing, whose dump (168 ns from ``ph2``) was still too short.
+   3. A 2.0 um MIM unit beside a 2.2 um square pfet_01v8, the hold-off capacitor at 1.9 um: 0.117% and -0.129% at ff, 0 C, 0.148% at tt, 0 C, 1.62 V, and 0.217% at the slow crossing. This is kept. The dump from ``ph2`` is 238.4, 275.2 and 201.7 ns at tt, ss_cold and ff_hot and 192.2 ns at the slow crossing, and the busy time at ss_cold is 426.0 ns with a hold-off of 104.6 ns.
+
+   The gate-oxide share does not follow the MIM corner, so the dump now spreads about as the loop's time constant does. Its capacitance is to ``vdd``, so a supply ramp moves the timer only while it lasts.
+
+Dump timer tripped as ph1 opened
+   At ff from 0 C to 27 C and 1.93 V or more, ``ph1`` opened at the trip, closed again after about 10 ns and opened once more a hold-off later, so ``ph2`` rose about 100 ns after ``fire`` and each packet was one hold-off late. As ``ph1`` fell, the comparator tail moved from the hold-off pair to the dump pair, and the gate capacitance of both pairs pulled ``limit``, a 1.9 MOhm node, from 0.175 V to -0.06 V while ``ramp`` was still held at 0 V, so the dump comparator tripped. ``limit`` recovers over tens of nanoseconds. Over 20 mismatch samples of the phase block bench at ff, 0 C, the trip-to-dump delay reached 601.8 ns. A 6 um MIM unit now holds ``limit``, and the same samples read 18.3 ns to 22.7 ns. The supply bench counts openings of ``ph1`` between pulses, and the old circuit gave 11 at ff, 0 C, 1.98 V.
+
 Benches
 -------
 
@@ -159,6 +171,12 @@ Icarus behind a rejected step
 
 Decision bench at trtol 1
    ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices and says so in its log. A single adc_bridge, even on the static ``rst_n``, doubled the timepoints of a 36 us stretch of the 1 uA half (52,800 against 25,700) and cut the steps around each packet to about 10 ps. The bench sets ``xtrtol`` to 7, the value every other bench runs at, and the same stretch then took 3,294 timepoints against 3,363 without any XSPICE device. A square ``clk`` cost about 18 timepoints at each of its corners, 21% of the 10 nA half, so ``clk`` is now a sine that the input bridge squares.
+
+Supply window that held a moved pulse
+   The supply bench's window before the step ended where the stepped input crossed half its step, 0.5 us into its 1 us ramp, so a pulse that the ramp had already moved was counted as a period before the step. At ss with low R and C, 0 C and 1.62 V that read 0.027% for a change of 0.774%. The window before the step now ends where the ramp starts, and the window after it starts four periods after the ramp ends.
+
+Late trips at a 100 ns step
+   With the dump timer's new ramp the supply bench's known answer for a 1.5 mV step of ``vref`` read -0.249% at ss_cold and -0.334% at ff_hot, outside -0.27% to -0.33%. At a 100 ns maximum step a trip now and then came about 30 ns late with no later trip early, which moved an eight-interval window by up to 0.07%, and at ff_hot the window before the step still held the last interval of lock. A side run at a 10 ns step showed no late trip and read -0.317%. The bench now runs at a 10 ns maximum step with the step at 70 us, about 30% more time a run.
 
 Slow settling inside the lock tolerance
    After the step to 1 uA the intervals lengthen from 515.6 ns to 518.3 ns over about ten packets, which is inside the 2% lock tolerance. A rate window that started at lock read 0.07% high over 16 intervals, and the 77-packet plateau diluted it to about 0.02%. Rate windows now start no earlier than 5 us into a plateau, so a 13 us plateau reads within 0.01% of the long one.

@@ -217,3 +217,15 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The core's table filled from its run, the sentence matched to the script, and the CPU budget listed in signoff/pending under a key with no colon while it is not met
      - Read of the README against layout/lenif_ota.tcl and the core's run
      - Met: the README's layout section gives the core's figures from ``signoff run signoff/lenif_core.toml``, and the mirror row is described in the order that the script draws
+   * - R35
+     - At 0 C and at low R and C the dump ended unsettled, and the supply step reached 1.17%
+     - Serious
+     - Ramp mostly gate oxide, shorter hold-off, ``limit`` held
+     - Supply rows at 0 C
+     - Met
+   * - R36
+     - The datasheet gave supply_step and bias_startup without the step's direction or the start-up ramps
+     - Minor
+     - Both conditions stated in their rows
+     - Read of the datasheet
+     - Met

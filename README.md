@@ -27,7 +27,7 @@ The input current flows into `iin`, the virtual ground of a folded-cascode OTA i
 | lenif_packet | xschem, drawn | Cp of 1 pF, precharge switch, dump T-switch with its middle clamped to `vref`, half-size devices that cancel each switch's charge |
 | lenif_comp_pair | xschem, drawn | Comparator NMOS input pair in ABBA order with end dummies |
 | lenif_comp_stage | xschem | Tail, non-latching load, 5.5 mV of hysteresis from a 23 nA current steered by the decided state, second stage, current-limited inverter, Schmitt trigger and driver that give `fire` an edge of about 0.5 ns |
-| lenif_phase | xschem | Run latch held idle by a trip memory and released only by its own transition, non-overlap phases with their own bias diode, dump timer on res_high_po and MIM, precharge hold-off, drivers, `pulse` buffer |
+| lenif_phase | xschem | Run latch held idle by a trip memory and released only by its own transition, non-overlap phases with their own bias diode, dump timer on res_high_po with a ramp of gate oxide and MIM, precharge hold-off, drivers, `pulse` buffer |
 | lenif_integrator | SPICE | lenif_ota and lenif_cint |
 | lenif_comp | SPICE | lenif_comp_pair and lenif_comp_stage |
 | lenif_top | SPICE | The whole oscillator |
@@ -105,11 +105,11 @@ lenif_counter counts the packets of `pulse` in back-to-back windows of `window` 
 
 The reference time-stamps each rising edge of `pulse`. The packet is taken into the first synchroniser stage at the first `clk` edge after it, into the second at the next edge, and into the window of the edge after that. Counting starts at the third edge after `rst_n` rises. Pulse edges are kept 1 ns from every `clk` edge, so the simulation has no race at the first stage. The first decision after reset has its count checked and its `rise` left out.
 
-The pulse rates come from `stimulus_rates()` in benches/logic.py, the model's rates at tt (doc/model_parameters.csv, see Model) at 1 nA, 10 nA, 100 nA, 1 uA and 2 uA, the last at the busy-time limit of 2.96 MHz. Each rate runs six windows (two at the rate, then +4 %, -4 %, +1 % and -1 %) with periods spread by 5 % from a fixed-seed generator and widths of 150 ns to 250 ns. `clk` is 100 kHz for the two lowest rates and 10 MHz above, and the window is 500 or 5000 periods for about 100 counts. Three more cases at 10 MHz follow: four windows of 500 periods with exactly 100 pulses each, twelve windows of 3 periods, and three of 65535 periods at the busy-time limit.
+The pulse rates come from `stimulus_rates()` in benches/logic.py, the model's rates at tt (doc/model_parameters.csv, see Model) at 1 nA, 10 nA, 100 nA, 1 uA and 2 uA, the last at the busy-time limit of 2.83 MHz. Each rate runs six windows (two at the rate, then +4 %, -4 %, +1 % and -1 %) with periods spread by 5 % from a fixed-seed generator and widths of 150 ns to 250 ns. `clk` is 100 kHz for the two lowest rates and 10 MHz above, and the window is 500 or 5000 periods for about 100 counts. Three more cases at 10 MHz follow: four windows of 500 periods with exactly 100 pulses each, twelve windows of 3 periods, and three of 65535 periods at the busy-time limit.
 
-The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. In the `.ci/run` of commit e7712a8 it gave 0 failures in 458408 checks, over 49 windows (15 rising, 13 falling and 13 equal) and 551 checks of the reset test, in 6 s.
+The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. On the model tables that `make model` wrote at commit 8f2cc04 it gave 0 failures in 458408 checks, over 49 windows (18 rising, 15 falling and 8 equal) and 551 checks of the reset test, in 6 s.
 
-The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 22 failures with it in the same run.
+The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 22 failures with it in the `.ci/run` of commit e7712a8.
 
 ## Model
 
@@ -150,6 +150,8 @@ The datasheet, doc/datasheet.rst, gives every row at the three corners with its 
 | cint_unit_open | Cint's bottom-plate wiring one column short | LVS of lenif_cint, in signoff/lenif_core.toml |
 
 Side runs outside CI, with `signoff sim` on the schematic of the landed first cut (doc/design_review.rst names them): the function bench with a 1.04 uA plateau at the ss process with low resistors and capacitors, 0 C and 1.62 V gave 2251.5 kHz with intervals of 444.0 ns to 444.3 ns and one trip for each packet, and at ss_cold 1769.9 kHz with intervals of 564.8 ns to 565.2 ns. They were not run again on the drawn core.
+
+`make crossings` runs the supply bench through crossings/lenif_crossings.toml, which adds to the project's configuration the crossing of slow transistors with low R and C at 0 C and 1.62 V. No locked corner reaches that crossing, so the run stays outside CI. On the circuit of commit 8f2cc04, with the supply bench at its 10 ns maximum step, it gave a rate change of 0.216 % for the step from 1.62 V to 1.72 V at 100 nA (0.774 % before the dump timer's ramp was changed, doc/design_notes.rst), with one opening of `ph1` for each pulse.
 
 signoff/pending lists every open item with its reason.
 
@@ -229,6 +231,7 @@ Each bench's `minutes` is at least three times its longest run in the runs of e7
 | `make flow` | Runs the stock OpenROAD flow on the counter into build/flow and prints its violations and worst slacks |
 | `make test` | Python tests, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `python3 benches/logic.py` | Runs the counter's testbench and reset test in Icarus in build/logic and prints their failures |
+| `make crossings` | Runs the supply bench at the slow crossing with low R and C, outside CI, into build/crossings |
 | `make model` | Runs the model bench at the three corners into build/model, with spot checks at tt, and writes the fine sweep, spot checks and decision error rates into doc/model_*.csv |
 | `python3 doc/plots.py RUN --name NAME --model-name NAME` | Makes the datasheet's plots in doc/ from a run's build/signoff/lenif/spec folder and the model's tables, with matplotlib (`python3 -m pip install matplotlib`) |
 

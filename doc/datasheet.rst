@@ -97,7 +97,7 @@ With no input there are no pulses. Leakage then walks the integrator to a rail, 
 Performance
 -----------
 
-Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.ci/run`` in a clean clone of commit 8f2cc04 with an empty HOME, or from that run's bench logs, except where a row names another run. The rows of the supply bench (supply_step, supply_step_fast_cold, supply_step_cold_low_supply, supply_known_vpre, supply_known_vref, ph1_single_opening and ph1_single_opening_fast_cold) come from ``signoff sim signoff/lenif.toml supply`` on the same circuit once the bench ran at a 10 ns maximum step. In that run the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) are simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas, with estimated wire loads for the routes between leaves. The table calls this the extracted core. ``signoff`` labels every transistor row "on the schematic", because the configuration is of kind models, whatever the leaves' netlists. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors.
+Every figure below comes from the ``signoff run signoff/lenif.toml`` of one ``.ci/run`` in a clean clone of commit 164ba9b with an empty HOME, or from that run's bench logs, except where a row names another run. The ``.ci/run`` of commit 8f2cc04, with the same circuit and the supply bench at a 100 ns maximum step, gave the same figures outside the supply bench to every printed digit. In that run the four drawn leaves (lenif_ota, lenif_cint, lenif_packet and lenif_comp_pair) are simulated from their capacitance-only extraction with parallel fingers merged, and lenif_bias, lenif_comp_stage and lenif_phase from their schematics with junction areas, with estimated wire loads for the routes between leaves. The table calls this the extracted core. ``signoff`` labels every transistor row "on the schematic", because the configuration is of kind models, whatever the leaves' netlists. The typical corner tt is 1.8 V and 27 C, ss_cold is the slow process at 1.62 V and 0 C with high resistors and capacitors, and ff_hot is the fast process at 1.98 V and 70 C with low resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +408,7 @@ The decision windows are 500 ``clk`` periods, at 100 kHz for 10 nA and 10 MHz fo
 Model
 -----
 
-The model's parameters come from the model bench's block runs at each corner, in the same run. The fine sweep and the spot checks come from ``make model`` at commit 667400b, whose model bench gave the same parameters to every printed digit, and are kept in doc/model_sweep.csv, doc/model_spots.csv and doc/model_decisions.csv.
+The model's parameters come from the model bench's block runs at each corner, in the same run. The fine sweep and the spot checks come from ``make model`` at commit 8f2cc04, whose model bench gave the same parameters as the run's to every printed digit, and are kept in doc/model_sweep.csv, doc/model_spots.csv and doc/model_decisions.csv.
 
 .. list-table::
    :header-rows: 1
@@ -513,19 +513,19 @@ Plots
 
 .. figure:: rate.png
 
-   Rate at the four decade points and its error of reading against the line fitted with intercept, at the three corners, extracted core, from the ``.ci/run`` of e7712a8.
+   Rate at the four decade points and its error of reading against the line fitted with intercept, at the three corners, extracted core, from the ``.ci/run`` of 8f2cc04.
 
 .. figure:: virtual_ground.png
 
-   ``v(iin) - vref`` over one period at 1 uA, from 50 ns before the packet's ``pulse`` edge, extracted core, from the linearity records of the ``.ci/run`` of e7712a8.
+   ``v(iin) - vref`` over one period at 1 uA, from 50 ns before the packet's ``pulse`` edge, extracted core, from the linearity records of the ``.ci/run`` of 8f2cc04.
 
 .. figure:: supply.png
 
-   Supply current from ``vdd`` over the rate window at each decade point, input and reference currents excluded, extracted core, from the ``.ci/run`` of e7712a8.
+   Supply current from ``vdd`` over the rate window at each decade point, input and reference currents excluded, extracted core, from the ``.ci/run`` of 8f2cc04.
 
 .. figure:: model_sweep.png
 
-   Model error of reading against the line fitted at the decade points from 300 pA to 1.6 uA (``make model`` at 8f2cc04), with the transistor points of the ``.ci/run`` of e7712a8. The model runs past the busy-time limit at the top.
+   Model error of reading against the line fitted at the decade points from 300 pA to 1.6 uA (``make model`` at 8f2cc04), with the transistor points of the ``.ci/run`` of 8f2cc04. The model runs past the busy-time limit at the top.
 
 .. figure:: model_decisions.png
 

@@ -131,7 +131,7 @@ Packet charge short of its drawn value
    Before the fold clamps the dump ended 8.7 mV short of its settled level at tt, so each packet took 498 fC instead of the 507 fC of a settled dump. With the clamps the rate at tt fell by 2.4% at both 100 nA and 1 uA.
 
 Dump that ends early at low R and C
-   The supply step read 1.166% at ff, 0 C, 1.98 V to 1.88 V, 0.585% at ff and 0.405% at tt, 0 C, 1.62 V to 1.72 V, and 0.774% at ss with low R and C, 0 C, 1.62 V to 1.72 V, against 0.3%. The dump timer then charged a 4.1 um MIM unit, so its time went as R C in full (124 ns of dump at the slow crossing against 249 ns at ss_cold, from ``pulse``), while the loop's time constant also holds capacitance that is not MIM: the source, wiring and device capacitance on ``iin`` and ``vint``, and the small unit's width offset stretches the MIM corner further. At low R and C and at 0 C ``iin`` was still 4 mV to 19 mV from its settled level when the dump ended, and that residual moved with the supply. Three attempts, read with the supply bench at the failing cases and the phase block bench at the three corners:
+   The supply step read 1.166% at ff, 0 C, 1.98 V to 1.88 V, 0.585% at ff and 0.405% at tt, 0 C, 1.62 V to 1.72 V, and 0.774% at ss with low R and C, 0 C, 1.62 V to 1.72 V, against 0.3%. The dump timer then charged a 4.1 um MIM unit, so its time went as R C in full (``ph2`` high for 143.8 ns at the slow crossing against 249.1 ns at ss_cold in the phase block bench), while the loop's time constant also holds capacitance that is not MIM: the source, wiring and device capacitance on ``iin`` and ``vint``, and the small unit's width offset stretches the MIM corner further. At low R and C and at 0 C ``iin`` was still 4 mV to 19 mV from its settled level when the dump ended, and that residual moved with the supply. Three attempts, read with the supply bench at the failing cases and the phase block bench at the three corners:
 
    1. A 4.7 um MIM unit, in a side run of a copy, took the two ff, 0 C steps to -0.04% and +0.14% and the slow crossing to +0.29%, but at the same hold-off it would have taken the busy time at ss_cold to about 510 ns against 440 ns.
    2. A 2.9 um MIM unit beside a 1.7 um square pfet_01v8 held in inversion (gate on ``ramp``, the rest on ``vdd``), with the hold-off capacitor at 2.0 um and a 6 um MIM unit on ``limit``: 0.255% and -0.165% at ff, 0 C, 0.272% at tt, 0 C, 1.62 V, and 0.542% at the slow crossing, whose dump (168 ns from ``ph2``) was still too short.

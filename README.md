@@ -109,7 +109,7 @@ The pulse rates come from `stimulus_rates()` in benches/logic.py, the model's ra
 
 The bench prints `logic.failures`, the failed checks of both testbenches, and fails without a figure when a compile warns or fails, a simulation crashes or runs past 120 s, or a summary line is missing or garbled. On the model tables that `make model` wrote at commit 8f2cc04 it gave 0 failures in 458408 checks, over 49 windows (18 rising, 15 falling and 8 equal) and 551 checks of the reset test, in 6 s.
 
-The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 22 failures with it in the `.ci/run` of commit e7712a8.
+The planted fault tests/faults/sync_stage_dropped.patch drops one synchroniser stage, so each packet is counted one `clk` period early. The bench gave 5 failures with it in the `.ci/run` of commit 164ba9b, on the model's rates of commit 8f2cc04, and 22 on the earlier rates in the `.ci/run` of commit e7712a8.
 
 ## Model
 
@@ -140,13 +140,13 @@ The planted fault tests/faults/long_bias_resistor.patch draws the bias cell's re
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row at the three corners with its source and run, the model's parameters and noise estimate, and the plots. In the `.ci/run` of commit e7712a8 in a clean clone with an empty HOME, `signoff run signoff/lenif.toml` ended SIGNOFF PASS with every binding row met, and the stretch row linearity_stretch missed (1.220 % at tt against 0.5 %). `signoff run signoff/lenif_core.toml` ended SIGNOFF PASS. Every planted fault was caught in its run:
+The datasheet, doc/datasheet.rst, gives every row at the three corners with its source and run, the model's parameters and noise estimate, and the plots. In the `.ci/run` of commit 164ba9b in a clean clone with an empty HOME, `signoff run signoff/lenif.toml` ended SIGNOFF PASS with every binding row met, and the stretch row linearity_stretch missed (1.387 % at ss_cold against 0.5 %). `signoff run signoff/lenif_core.toml` ended SIGNOFF PASS. Every planted fault was caught in its run:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | no_startup | The bias start-up branch removed | bias_startup, 1000 us at every corner |
 | long_bias_resistor | The bias resistor 1.5 times too long | ota_gm, 55.2 uS to 82.7 uS over the corners, two of three below 78 uS |
-| sync_stage_dropped | One stage of the counter's synchroniser dropped | logic_bench, 22 failures |
+| sync_stage_dropped | One stage of the counter's synchroniser dropped | logic_bench, 5 failures |
 | cint_unit_open | Cint's bottom-plate wiring one column short | LVS of lenif_cint, in signoff/lenif_core.toml |
 
 Side runs outside CI, with `signoff sim` on the schematic of the landed first cut (doc/design_review.rst names them): the function bench with a 1.04 uA plateau at the ss process with low resistors and capacitors, 0 C and 1.62 V gave 2251.5 kHz with intervals of 444.0 ns to 444.3 ns and one trip for each packet, and at ss_cold 1769.9 kHz with intervals of 564.8 ns to 565.2 ns. They were not run again on the drawn core.
@@ -201,7 +201,7 @@ Each run of a bench is one ngspice thread, and the decision bench runs its two h
 | logic | once | 0.1 | 0.1 |
 | Sum | | 139.8 | |
 
-The whole `signoff run signoff/lenif.toml` took 17.4 minutes of wall time and the whole `.ci/run` 18.3 minutes. The sum misses the budget by 37 %, and the budget is listed in signoff/pending. The model, flow and logic benches add 7.0 thread minutes. The other benches, with the same circuit and figures, took 132.8 thread minutes here, against 126.7 and 161.3 in the `.ci/run` of commits 08ecf09 and eb72903, where the reference had taken 105 s and 110 s. At the reference's ratio a two-core machine of the slowest kind met would take about 137 minutes, past CI's 120, and one of this machine's speed about 70 minutes. Later `.ci/run`s of commits 51acf67 and 78dd07d, with the same values to the last digit, took 153.0 and 161.1 thread minutes (the flow counted twice) and 20.2 and 21.3 minutes.
+The `.ci/run` of commit 164ba9b, with the dump timer of 8f2cc04 and the supply bench at a 10 ns maximum step, took 133.7 thread minutes by the same reading (linearity 52.9, decide 40.2, supply 12.9, range 8.1, the rest 19.6) and 17.8 minutes in all, on this machine with nothing else running but the editing of documents. In the run of e7712a8 the whole `signoff run signoff/lenif.toml` took 17.4 minutes of wall time and the whole `.ci/run` 18.3 minutes. The sum misses the budget by 37 %, and the budget is listed in signoff/pending. The model, flow and logic benches add 7.0 thread minutes. The other benches, with the same circuit and figures, took 132.8 thread minutes here, against 126.7 and 161.3 in the `.ci/run` of commits 08ecf09 and eb72903, where the reference had taken 105 s and 110 s. At the reference's ratio a two-core machine of the slowest kind met would take about 137 minutes, past CI's 120, and one of this machine's speed about 70 minutes. Later `.ci/run`s of commits 51acf67 and 78dd07d, with the same values to the last digit, took 153.0 and 161.1 thread minutes (the flow counted twice) and 20.2 and 21.3 minutes.
 
 Three changes were tried against the budget, each checked against a finer step or a tighter tolerance:
 1. The drawn leaves are simulated from their merged extraction (see Layout). The function bench at tt took 202 s with one instance a finger (commit 4c761c2) and 103 s merged (commit eb72903), the two run side by side. A whole `signoff run` of commit f6c1adb, with six runs at once and side runs beside it, took 143.1 thread minutes.
@@ -217,7 +217,7 @@ The bench set was cut earlier as follows, each change checked against a run at h
 - The 100 nA plateaus run 92 us, and the 10 nA and 1 nA plateaus keep two intervals beyond the eight that a rate needs at ss_cold, at maximum steps of 400 ns and 2 us. Halving those steps moved no rate by more than 0.001 %, and the 300 pA rate at a 1 us step read 0.587676 kHz against 0.587678 kHz at 2 us.
 - Gear integration and the KLU solver were slower, and a larger `itl4` changed nothing.
 
-Each bench's `minutes` is at least three times its longest run in the runs of e7712a8 and 51acf67, scaled to the slowest machine by the reference (184 s over 93.8 s).
+Each bench's `minutes` is at least three times its longest run in the runs of e7712a8 and 51acf67, scaled to the slowest machine by the reference (184 s over 93.8 s). The supply bench's 9 minutes come from its longest run at the 10 ns maximum step, 84 s in a `signoff sim` of all its runs side by side.
 
 ## Commands
 

@@ -167,11 +167,7 @@ def extra_openings(openings, pulses):
     if len(pulses) < 2:
         raise MeasureError(f"{len(pulses)} pulses, at least two needed to count ph1 openings between them")
     openings = np.asarray(openings, dtype=float)
-    extra = 0
-    for first, last in zip(pulses[:-1], pulses[1:]):
-        found = int(np.count_nonzero((openings > first) & (openings <= last)))
-        extra += abs(found - 1)
-    return extra
+    return sum(abs(count_between(openings, first, last) - 1) for first, last in zip(pulses[:-1], pulses[1:]))
 
 
 def plateaus(time, current, rtol=PLATEAU_RTOL):
@@ -287,11 +283,10 @@ def supply_step(time, stepped, edges, periods_after=4, intervals=MIN_INTERVALS):
     initial, final = float(stepped[0]), float(stepped[-1])
     if abs(final - initial) < 1e-3:
         raise MeasureError(f"the stepped input does not step ({initial:.4g} V to {final:.4g} V)")
-    direction = 1.0 if final > initial else -1.0
-    rising = direction * (stepped - initial) / (direction * (final - initial))
-    step_start = float(rising_edges(time, rising, 0.01)[0])
-    step_time = float(rising_edges(time, rising, 0.5)[0])
-    step_end = float(rising_edges(time, rising, 0.99)[0])
+    share = (stepped - initial) / (final - initial)
+    step_start = float(rising_edges(time, share, 0.01)[0])
+    step_time = float(rising_edges(time, share, 0.5)[0])
+    step_end = float(rising_edges(time, share, 0.99)[0])
 
     # a pulse that the ramp has already moved belongs to neither window
     before = edges[edges < step_start]
